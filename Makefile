@@ -1,0 +1,40 @@
+# Kayfold: make runs the whole circuit at tt, make test runs what CI runs
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/kayfold.toml
+
+.PHONY: all whole tables rtl pytest signoff test study crossings clean
+
+all: whole
+
+tables: build/gmid/sg13_lv_nmos_tt.csv
+
+build/gmid/sg13_lv_nmos_tt.csv: scripts/gmid_tables.py kayfold/corners.py signoff/kayfold.limits.toml
+	$(PYTHON) scripts/gmid_tables.py --out build/gmid
+
+rtl: build/rtl/sar.vvp
+
+build/rtl/sar.vvp: rtl/sar.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+whole: tables rtl
+	$(SIGNOFF) sim $(CONFIG) whole --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: tables rtl
+	$(SIGNOFF) run $(CONFIG)
+
+test: tables rtl pytest
+	@echo "--- signoff/pending"
+	@cat signoff/pending
+	$(SIGNOFF) run $(CONFIG)
+
+study: tables rtl
+	$(PYTHON) scripts/tracking_study.py --out build/study
+
+clean:
+	rm -rf build

@@ -1,0 +1,118 @@
+aux_replica outputs over the DAC codes
+Vsup vdd 0 {vdd}
+Idac vdd idac 20u
+Ithr ithr 0 125u
+
+* bias block's sink as an NMOS mirror, used for the switched-off check where an ideal sink would force current
+Imirror vdd mirror 0
+Xmirror_in mirror mirror 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
+Xmirror_out ithr mirror 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
+
+* code inputs, each a fraction of the supply set by alter
+Eb4 b4 0 vdd 0 0
+Eb3 b3 0 vdd 0 0
+Eb2 b2 0 vdd 0 0
+Eb1 b1 0 vdd 0 0
+Eb0 b0 0 vdd 0 0
+Rb4 b4 d4 100
+Rb3 b3 d3 100
+Rb2 b2 d2 100
+Rb1 b1 d1 100
+Rb0 b0 d0 100
+Een en 0 vdd 0 1
+Ren en rep_en 100
+
+Xdac d4 d3 d2 d1 d0 idac vdac vdd 0 aux_dac
+Vrepsup vddrep vdd 0
+Xrep vdac ithr rep_en vrep vthr vddrep 0 aux_replica
+
+.control
+set num_threads=1
+let difference = vector(32)
+let reps = vector(32)
+let thrs = vector(32)
+let drains = vector(32)
+let floors = vector(32)
+let biases = vector(32)
+let supplies = vector(32)
+let pins = vector(32)
+let code = 0
+while code < 32
+  let rest = code
+  let bit4 = floor(rest/16)
+  let rest = rest - 16*bit4
+  let bit3 = floor(rest/8)
+  let rest = rest - 8*bit3
+  let bit2 = floor(rest/4)
+  let rest = rest - 4*bit2
+  let bit1 = floor(rest/2)
+  let bit0 = rest - 2*bit1
+  alter eb4 gain = $&bit4
+  alter eb3 gain = $&bit3
+  alter eb2 gain = $&bit2
+  alter eb1 gain = $&bit1
+  alter eb0 gain = $&bit0
+  op
+  let index = code
+  echo "vrep_code$&index = $&v(vrep)"
+  echo "vthr_code$&index = $&v(vthr)"
+  let difference[code] = v(vthr) - v(vrep)
+  let reps[code] = v(vrep)
+  let thrs[code] = v(vthr)
+  let drains[code] = v(xrep.nrd)
+  let floors[code] = v(xrep.nfloor)
+  let biases[code] = v(xrep.vcas)
+  let supplies[code] = v(vdd)
+  let pins[code] = v(ithr)
+  let code = code + 1
+end
+
+* trip: first code where vrep falls below vthr, interpolated
+setplot const
+let trip = -1
+let code = 1
+while code < 32
+  if trip < 0
+    if difference[code] > 0
+      let before = difference[code-1]
+      let after = difference[code]
+      let trip = code - 1 - before/(after - before)
+      let step_mv = 1000*(after - before)
+      let drop_v = supplies[code] - reps[code]
+      let drain_v = drains[code]
+      let cascode_vds_v = reps[code] - drains[code]
+      let above_y_v = reps[code] - 0.45
+      let vcas_v = biases[code]
+      let floor_v = floors[code]
+      let vthr_v = thrs[code]
+      let pin_v = pins[code]
+    end
+  end
+  let code = code + 1
+end
+if trip < 0
+  echo "error: vrep never falls below vthr"
+  quit 1
+end
+echo "trip_code = $&trip"
+echo "trip_drop_v = $&drop_v"
+echo "trip_step_mv_per_lsb = $&step_mv"
+echo "trip_drain_v = $&drain_v"
+echo "trip_cascode_vds_v = $&cascode_vds_v"
+echo "trip_vrep_above_y_v = $&above_y_v"
+echo "trip_vcas_v = $&vcas_v"
+echo "trip_floor_v = $&floor_v"
+echo "vthr_v = $&vthr_v"
+echo "ithr_pin_v = $&pin_v"
+
+* switched off
+alter een gain = 0
+alter ithr dc = 0
+alter imirror dc = 125u
+op
+let i_off_na = -1e9*i(vrepsup)
+echo "off_vrep_v = $&v(vrep)"
+echo "off_ithr_pin_v = $&v(ithr)"
+echo "off_supply_na = $&i_off_na"
+.endc
+.end

@@ -1,0 +1,49 @@
+lna core two-tone iip3 against vaux
+.param amp=0.02
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Iref iref 0 50u
+Vthr ithr 0 {vdd-0.35}
+Vdac idac 0 0.6
+Vaux vauxs 0 0.67
+Raux vauxs vaux 1k
+* two tones of -30 dBm available power each into 50 ohm
+V1 t1 0 dc 0 sin(0 {amp} 5.2g)
+V2 t2 t1 dc 0 sin(0 {amp} 5.3g)
+Rs t2 rfin 50
+Rl rfout 0 50
+XLg rfin g coil l=3.8n
+XLs s1 0 coil l=0.3n
+XLd vdd x coil l=2.35n
+XLo y ybias coil l=3.65n
+Xbias iref en vb1 vb2 ithr idac vdd 0 lna_bias
+Xdut g s1 x y ybias rfout vb1 vb2 vaux vdd 0 lna_core
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option reltol=1e-5
+
+* 6 ns to settle, then the last 10 ns common period on a 1 ps grid
+foreach millivolt 550 580 610 640 660 680 700 720 750 780 810
+  let volt = $millivolt / 1000
+  alter vaux dc = $&volt
+  tran 1p 16n 0 1p
+  linearize v(rfout)
+  wrdata tone_v{$millivolt}.txt v(rfout)
+  destroy all
+end
+
+* IM3 slope at the typical best vaux, -30 and -35 dBm
+alter vaux dc = 0.67
+tran 1p 16n 0 1p
+linearize v(rfout)
+wrdata tone_best.txt v(rfout)
+destroy all
+alter v1 sin = [ 0 0.011247 5.2g ]
+alter v2 sin = [ 0 0.011247 5.3g ]
+tran 1p 16n 0 1p
+linearize v(rfout)
+wrdata tone_low.txt v(rfout)
+.endc
+.end

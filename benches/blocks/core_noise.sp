@@ -1,0 +1,34 @@
+lna core noise figure
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Iref iref 0 50u
+Vthr ithr 0 {vdd-0.35}
+Vdac idac 0 0.6
+Vaux vauxs 0 0.67
+Raux vauxs vaux 1k
+* The source resistor gets a dtemp to sit at 290 K at every corner, and the load is
+* noiseless so that NF counts the amplifier alone. The resistor's own temp= instance
+* parameter gave 317 K instead of 290 K in a check at 125 C, so it is not used.
+Vsrc src 0 dc 0 ac 1
+Rs src rfin 50
+Rl rfout 0 50 noisy=0
+Bcelsius celsius 0 v=temper
+Rcelsius celsius 0 1meg
+XLg rfin g coil l=3.8n
+XLs s1 0 coil l=0.3n
+XLd vdd x coil l=2.35n
+XLo y ybias coil l=3.65n
+Xbias iref en vb1 vb2 ithr idac vdd 0 lna_bias
+Xdut g s1 x y ybias rfout vb1 vb2 vaux vdd 0 lna_core
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let corner_celsius = v(celsius)
+alter rs dtemp = 16.85 - corner_celsius
+noise v(rfout) Vsrc lin 31 5.05g 5.35g
+setplot noise1
+wrdata noise.txt inoise_spectrum onoise_spectrum
+.endc
+.end

@@ -1,0 +1,36 @@
+lna core s-parameters
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Iref iref 0 50u
+Vthr ithr 0 {vdd-0.35}
+Vdac idac 0 0.6
+Vaux vauxs 0 0.67
+Raux vauxs vaux 1k
+V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+XLg rfin g coil l=3.8n
+XLs s1 0 coil l=0.3n
+XLd vdd x coil l=2.35n
+XLo y ybias coil l=3.65n
+Xbias iref en vb1 vb2 ithr idac vdd 0 lna_bias
+Xdut g s1 x y ybias rfout vb1 vb2 vaux vdd 0 lna_core
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let i1_ma = 1000 * @n.xdut.xm1.nsg13_lv_nmos[ids]
+let i2_ma = 1000 * @n.xdut.xm2.nsg13_lv_pmos[ids]
+let i3_ma = 1000 * (@n.xdut.xm3a.nsg13_lv_nmos[ids] + @n.xdut.xm3b.nsg13_lv_nmos[ids] + @n.xdut.xm3c.nsg13_lv_nmos[ids] + @n.xdut.xm3d.nsg13_lv_nmos[ids])
+let i3_over_i2 = i3_ma / i2_ma
+let power_mw = -1000 * v(vdd) * i(vdd)
+let x_v = v(x)
+let y_v = v(y)
+let ybias_v = v(ybias)
+print i1_ma i2_ma i3_ma i3_over_i2 power_mw x_v y_v ybias_v
+sp lin 41 5.1g 5.4g
+wrdata sp_band.txt S_1_1 S_2_1 S_1_2 S_2_2
+sp dec 40 100meg 25g
+wrdata sp_wide.txt S_1_1 S_2_1 S_1_2 S_2_2
+.endc
+.end

@@ -1,0 +1,27 @@
+* lna_bias: mirrors from iref for the core, the replica reference and the DAC
+.subckt lna_bias iref en vb1 vb2 ithr idac vdd vss
+
+* enable
+XMi1 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMi2 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMsw pref en iref vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMpu pref en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMpd vb1 enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMpu2 vb2 en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* pmos reference, 50 uA from iref
+XMp0 pref pref vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1
+XMp1 vb1 pref vdd vdd sg13_lv_pmos w=8.3u l=0.5u ng=1
+XMpdac idac pref vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+
+* vb1 diode: one 5 um finger of M1, trimmed for its higher drain voltage
+XMn1 vb1 vb1 vss vss sg13_lv_nmos w=6.3u l=0.13u ng=1
+
+* vb2 diode: one finger of M2, source resistor copies Ld's drop at 1/40
+XMn2 vb2 vb1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+XRd vdd pd2 vss rppd w=1u l=2.6u
+XMp2 vb2 vb2 pd2 vdd sg13_lv_pmos w=5u l=0.13u ng=1
+
+* replica reference sink
+XMn3 ithr vb1 vss vss sg13_lv_nmos w=7.8u l=0.13u ng=1
+.ends lna_bias

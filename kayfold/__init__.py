@@ -1,0 +1,1 @@
+"""Kayfold measurement and model code."""

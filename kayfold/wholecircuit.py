@@ -1,0 +1,233 @@
+"""Whole-circuit and two-tone runs of Kayfold, shared by the whole and iip3 benches and the study."""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from kayfold import rf, transient
+from kayfold.ngspice import run
+
+ROOT = Path(__file__).resolve().parent.parent
+TOPS = ["circuits/kayfold_analog.spice", "circuits/kayfold.spice"]
+
+CLOCK_HZ = 20e6
+EN_RISE = 513e-9
+TONE_HZ = 5.2e9
+TONE_START = 4.0e-6
+GAIN_SETTLE = 5e-9
+GAIN_PERIODS = 52
+POWER_WINDOW = (3.85e-6, 3.95e-6)
+STOP = 4.02e-6
+SOURCE_OHM = 50.0
+
+CODE_NODES = ["code4", "code3", "code2", "code1", "code0"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def tone_volts(dbm):
+    """Open-circuit amplitude of a 50 ohm source with this available power."""
+    return math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (dbm / 10))
+
+
+def environment():
+    needed = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
+            os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
+
+
+def preamble(title, header, netlist):
+    lines = [title, f".include {header}", f".include {netlist}"]
+    lines += [f".include {ROOT / top}" for top in TOPS]
+    return "\n".join(lines) + "\n"
+
+
+def build_logic(folder):
+    target = folder / "sar.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(target), str(ROOT / "rtl" / "sar.sv")],
+                   check=True)
+    if not target.is_file():
+        raise BenchError("iverilog wrote no sar.vvp")
+
+
+CALIBRATION = """
+* supply, reference and clock
+Vdd vdd 0 {vdd}
+Iref iref 0 50u
+Vclk clk_source 0 pulse(0 {vdd} 10n 200p 200p 24.8n 50n)
+Rclk clk_source clk 200
+Cclk clk 0 50f
+Ven en_source 0 pwl(0 0 {en_rise} 0 {en_end} {vdd})
+Ren en_source en 1k
+Cen en 0 50f
+
+* rf ports
+Vrf rf_source 0 dc 0 sin(0 {tone} {tone_hz} {tone_start})
+Rrf rf_source rfin {source_ohm}
+Rload rfout 0 {source_ohm}
+
+* pin loads
+Cdone done 0 50f
+Ccode4 code4 0 50f
+Ccode3 code3 0 50f
+Ccode2 code2 0 50f
+Ccode1 code1 0 50f
+Ccode0 code0 0 50f
+
+Xdut rfin rfout iref en clk done code4 code3 code2 code1 code0 vdd 0 kayfold
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save v(en) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(rfin) v(rf_source) v(rfout) i(vdd) v(vdd) i(l.xdut.xanalog.xld.l1) i(l.xdut.xanalog.xls.l1)
+tran 20p {stop} 0 1n
+set wr_vecnames
+set wr_singlescale
+wrdata whole.txt v(en) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(rf_source) v(rfout) i(vdd) v(vdd) i(l.xdut.xanalog.xld.l1) i(l.xdut.xanalog.xls.l1)
+rusage
+.endc
+.end
+"""
+
+
+def calibrate(folder, header, netlist, vdd, tone_dbm=-40.0):
+    """Run Kayfold from enable through calibration into a tone, and return its figures."""
+    folder = Path(folder)
+    build_logic(folder)
+    deck = preamble("Kayfold whole circuit: enable, calibrate, park, amplify", header, netlist)
+    deck += CALIBRATION.format(
+        vdd=vdd, en_rise=EN_RISE, en_end=EN_RISE + 200e-12, tone=tone_volts(tone_dbm),
+        tone_hz=TONE_HZ, tone_start=TONE_START, source_ohm=SOURCE_OHM, stop=STOP,
+    )
+    log = run(deck, folder, "whole")
+    columns = transient.read_wrdata(folder / "whole.txt")
+    return figures(columns, vdd, log)
+
+
+def _column(columns, name):
+    return transient.vector(columns, name, "whole.txt")
+
+
+def figures(columns, vdd, log=""):
+    time = _column(columns, "time")
+    half = vdd / 2
+    en_rise = transient.crossing_time(time, _column(columns, "v(en)"), half, "rise")
+    done_rise = transient.crossing_time(time, _column(columns, "v(done)"), half, "rise", after=en_rise)
+    if done_rise > TONE_START:
+        raise BenchError(f"done rose at {done_rise * 1e6:.3f} us, after the tone started")
+    nodes = [_column(columns, f"v({name})") for name in CODE_NODES]
+    code = transient.read_code(time, nodes, POWER_WINDOW[1], vdd)
+
+    # power and branch currents, parked and before the tone
+    power = transient.average_power(time, _column(columns, "v(vdd)"), _column(columns, "i(vdd)"), *POWER_WINDOW)
+    drain = transient.average(time, _column(columns, "i(l.xdut.xanalog.xld.l1)"), *POWER_WINDOW)
+    source = transient.average(time, _column(columns, "i(l.xdut.xanalog.xls.l1)"), *POWER_WINDOW)
+
+    # tone gain on a fixed grid, since ngspice steps are not uniform
+    start = TONE_START + GAIN_SETTLE
+    step = 1 / TONE_HZ / 32
+    grid = start + step * np.arange(GAIN_PERIODS * 32 + 1)
+    if grid[-1] > time[-1]:
+        raise BenchError("the run ends before the gain window does")
+    source_wave = np.interp(grid, time, _column(columns, "v(rf_source)"))
+    output_wave = np.interp(grid, time, _column(columns, "v(rfout)"))
+    # available power gain: the source's open-circuit swing over 2 is the matched input
+    gain = transient.tone_gain_db(grid, source_wave / 2, output_wave, TONE_HZ, start, GAIN_PERIODS)
+
+    result = {
+        "cal_time_us": (done_rise - en_rise) * 1e6,
+        "code": float(code),
+        "gain_db": gain,
+        "power_mw": power * 1e3,
+        "i2_ma": (drain - source) * 1e3,
+    }
+    match = re.search(r"Total CPU time \(seconds\) = ([0-9.]+)", log)
+    if match:
+        result["cpu_s"] = float(match.group(1))
+    return result
+
+
+TWOTONE = """
+Vdd vdd 0 {vdd}
+Iref iref 0 50u
+Ven en_source 0 {vdd}
+Ren en_source en 1k
+
+* code held by the bench, calibration idle
+{code_sources}
+Vidle idle 0 0
+Rcmp_clk idle cmp_clk 1k
+Rrep_en idle rep_en 1k
+Ccmp cmp 0 5f
+
+* two tones from one 50 ohm source
+Vtone1 rf_source tone_mid dc 0 sin(0 {amplitude} {f1})
+Vtone2 tone_mid 0 dc 0 sin(0 {amplitude} {f2})
+Rrf rf_source rfin {source_ohm}
+Rload rfout 0 {source_ohm}
+
+Xdut rfin rfout iref en d4 d3 d2 d1 d0 cmp_clk rep_en cmp vdd 0 vdd 0 kayfold_analog
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save v(rfout)
+tran {step} {stop} 0 {step}
+linearize v(rfout)
+set wr_vecnames
+set wr_singlescale
+wrdata {name}.txt v(rfout)
+.endc
+.end
+"""
+
+TWOTONE_F1 = 5.2e9
+TWOTONE_F2 = 5.3e9
+TWOTONE_SETTLE = 20e-9
+TWOTONE_STEP = 10e-12
+
+
+def code_sources(code, vdd):
+    if not 0 <= code <= 31:
+        raise BenchError(f"code {code} outside 0 to 31")
+    lines = []
+    for bit in range(5):
+        level = vdd if code >> bit & 1 else 0
+        lines.append(f"Vd{bit} d{bit}_source 0 {level}")
+        lines.append(f"Rd{bit} d{bit}_source d{bit} 1k")
+    return "\n".join(lines)
+
+
+def twotone(folder, header, netlist, vdd, code, pin_dbm, name="twotone"):
+    """Two tones at 5.2 and 5.3 GHz into kayfold_analog at a fixed code; returns (time, rfout)."""
+    folder = Path(folder)
+    period = rf.common_period(TWOTONE_F1, TWOTONE_F2)
+    deck = preamble(f"Kayfold two-tone at code {code}, {pin_dbm} dBm a tone", header, netlist)
+    deck += TWOTONE.format(
+        vdd=vdd, code_sources=code_sources(code, vdd), amplitude=tone_volts(pin_dbm),
+        f1=TWOTONE_F1, f2=TWOTONE_F2, source_ohm=SOURCE_OHM, step=TWOTONE_STEP,
+        stop=TWOTONE_SETTLE + period, name=name,
+    )
+    run(deck, folder, name)
+    return rf.read_transient(folder / f"{name}.txt", "v(rfout)")
+
+
+def iip3_at(folder, header, netlist, vdd, code, levels=(-35.0, -30.0)):
+    """IIP3 (worse sideband) at the upper level and the IM3 slope between the two."""
+    records = []
+    for level in levels:
+        time, signal = twotone(folder, header, netlist, vdd, code, level,
+                               name=f"twotone_{code}_{abs(level):g}")
+        records.append((time, signal, TWOTONE_F1, TWOTONE_F2, level))
+    result = rf.iip3_dbm(*records[-1][:2], TWOTONE_F1, TWOTONE_F2, levels[-1])
+    result["im3_slope"] = rf.im3_slope(records[0], records[-1])
+    return result
