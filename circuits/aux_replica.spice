@@ -1,7 +1,7 @@
 * aux_replica: aux device at 2:1 with cascode, R_rep and R_ref, switched by rep_en
 * lrep sets the trip current, I_rep = Ithr * R_ref / R_rep (4 Ithr when lrep equals lref).
 * wfloor sets the replica drain level through the cascode bias.
-.subckt aux_replica vdac ithr rep_en vrep vthr vdd vss lrep=10.6u lref=10.6u wfloor=4.5u
+.subckt aux_replica vdac ithr rep_en vrep vthr vdd vss lrep=17.3u lref=10.6u wfloor=4.5u
 
 * replica, four aux units
 Xrep1 nrd vdac vss vss sg13_lv_nmos w=2u l=0.13u ng=2

@@ -4,6 +4,7 @@ import argparse
 import math
 import sys
 from fractions import Fraction
+from pathlib import Path
 
 import numpy as np
 
@@ -233,6 +234,62 @@ def read_transient(path, signal_name=None):
     return time, signal
 
 
+# worst over the bench's DAC codes
+
+def worst(per_code, sense):
+    """(code, value) of the worst entry of {code: value}; sense is 'min' or 'max' (what is bad)."""
+    if sense not in ("min", "max"):
+        raise MeasureError(f"sense must be min or max, not {sense!r}")
+    if not per_code:
+        raise MeasureError("no codes to pick a worst from")
+    for code, value in per_code.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"code {code} gave {value}")
+    pick = min if sense == "min" else max
+    code = pick(per_code, key=per_code.get)
+    return code, per_code[code]
+
+
+def count_maxima(per_code):
+    """Number of local maxima of {code: value} over consecutive codes (a plateau counts once)."""
+    if not per_code:
+        raise MeasureError("no codes to count maxima in")
+    codes = sorted(per_code)
+    if codes != list(range(codes[0], codes[0] + len(codes))):
+        raise MeasureError("the codes are not consecutive")
+    values = [per_code[code] for code in codes]
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError("a code gave a value that is not finite")
+    padded = [-math.inf] + values + [-math.inf]
+    return sum(1 for index in range(1, len(padded) - 1)
+               if padded[index] > padded[index - 1] and padded[index] >= padded[index + 1])
+
+
+def code_figures(folder, codes, kind, f0=5.2e9, s11_band=(5.15e9, 5.35e9), k_band=(0.1e9, 20e9)):
+    """Worst figures over codes from the files sparam.sp or noise.sp wrote into folder."""
+    folder = Path(folder)
+    table = {}
+    for code in codes:
+        if kind == "sparam":
+            band_freq, band = read_sparams([folder / f"sp_band_{code}.txt"])
+            wide_freq, wide = read_sparams([folder / f"sp_wide_{code}.txt"])
+            table.setdefault("s21_db", {})[code] = s21_db(band_freq, band, f0)
+            table.setdefault("s11_db", {})[code] = s11_worst_db(band_freq, band, *s11_band)
+            table.setdefault("k_min", {})[code] = k_min(wide_freq, wide, *k_band)
+        elif kind == "noise":
+            freq, inoise = read_noise(folder / f"noise_{code}.txt")
+            table.setdefault("nf_db", {})[code] = noise_figure_db(freq, inoise, f0)
+        else:
+            raise MeasureError(f"unknown kind {kind!r}")
+    senses = {"s21_db": "min", "s11_db": "max", "k_min": "min", "nf_db": "max"}
+    result = {}
+    for name, per_code in table.items():
+        for code, value in per_code.items():
+            result[f"{name}_code{code}"] = value
+        result[name] = worst(per_code, senses[name])[1]
+    return result
+
+
 # command line
 
 def _print(name, value):
@@ -268,9 +325,17 @@ def main(argv=None):
     twotone.add_argument("--signal")
     twotone.add_argument("--prefix", default="")
 
+    codes = commands.add_parser("codes", help="worst figures over DAC codes from a bench folder")
+    codes.add_argument("kind", choices=("sparam", "noise"))
+    codes.add_argument("folder")
+    codes.add_argument("--codes", type=int, nargs="+", default=[0, 16, 31])
+
     args = parser.parse_args(argv)
     try:
-        if args.command == "sparam":
+        if args.command == "codes":
+            for name, value in code_figures(args.folder, args.codes, args.kind).items():
+                _print(name, value)
+        elif args.command == "sparam":
             freq, s = read_sparams(args.files)
             _print(args.prefix + "s21_db", s21_db(freq, s, args.f0))
             _print(args.prefix + "s11_db", s11_worst_db(freq, s, *args.s11_band))

@@ -102,6 +102,7 @@ rusage
 def calibrate(folder, header, netlist, vdd, tone_dbm=-40.0):
     """Run Kayfold from enable through calibration into a tone, and return its figures."""
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     build_logic(folder)
     deck = preamble("Kayfold whole circuit: enable, calibrate, park, amplify", header, netlist)
     deck += CALIBRATION.format(
@@ -180,6 +181,12 @@ Xdut rfin rfout iref en d4 d3 d2 d1 d0 cmp_clk rep_en cmp vdd 0 vdd 0 kayfold_an
 .control
 set num_threads=1
 option method=gear reltol=1e-4
+op
+let i2 = i(l.xdut.xld.l1) - i(l.xdut.xls.l1)
+let i3 = i2 - i(l.xdut.xlo.l1)
+let i3_ratio = i3 / i2
+echo "i3_ratio = $&i3_ratio"
+destroy all
 save v(rfout)
 tran {step} {stop} 0 {step}
 linearize v(rfout)
@@ -192,8 +199,8 @@ wrdata {name}.txt v(rfout)
 
 TWOTONE_F1 = 5.2e9
 TWOTONE_F2 = 5.3e9
-TWOTONE_SETTLE = 20e-9
-TWOTONE_STEP = 10e-12
+TWOTONE_SETTLE = 6e-9
+TWOTONE_STEP = 2.5e-12
 
 
 def code_sources(code, vdd):
@@ -217,17 +224,22 @@ def twotone(folder, header, netlist, vdd, code, pin_dbm, name="twotone"):
         f1=TWOTONE_F1, f2=TWOTONE_F2, source_ohm=SOURCE_OHM, step=TWOTONE_STEP,
         stop=TWOTONE_SETTLE + period, name=name,
     )
-    run(deck, folder, name)
-    return rf.read_transient(folder / f"{name}.txt", "v(rfout)")
+    log = run(deck, folder, name)
+    match = re.search(r"^i3_ratio = (\S+)", log, re.M)
+    if not match:
+        raise BenchError(f"{name}.log has no i3_ratio")
+    time, signal = rf.read_transient(folder / f"{name}.txt", "v(rfout)")
+    return time, signal, float(match.group(1))
 
 
 def iip3_at(folder, header, netlist, vdd, code, levels=(-35.0, -30.0)):
     """IIP3 (worse sideband) at the upper level and the IM3 slope between the two."""
     records = []
     for level in levels:
-        time, signal = twotone(folder, header, netlist, vdd, code, level,
-                               name=f"twotone_{code}_{abs(level):g}")
+        time, signal, ratio = twotone(folder, header, netlist, vdd, code, level,
+                                      name=f"twotone_{code}_{abs(level):g}")
         records.append((time, signal, TWOTONE_F1, TWOTONE_F2, level))
     result = rf.iip3_dbm(*records[-1][:2], TWOTONE_F1, TWOTONE_F2, levels[-1])
     result["im3_slope"] = rf.im3_slope(records[0], records[-1])
+    result["i3_ratio"] = ratio
     return result

@@ -1,0 +1,87 @@
+Design failures
+===============
+
+Each entry is a circuit, bench or measurement that did not work on the way,
+with what caused it and how it was fixed. Runs are named by the command that
+showed the failure.
+
+RF core
+-------
+
+Output side dominates IM3
+  With the aux off, the full core gave an IIP3 of -9.4 dBm at 15.6 dB gain,
+  while M1 alone (x held at AC ground) gave about -1.4 dBm. The swing at y,
+  about 0.15 V a tone at -30 dBm, cuts into M2's drain headroom. M2 was
+  widened from 100 to 200 um and the gain was held near 13.3 dB, which
+  brought the aux-off figure to about -5 dBm (core_iip3 in
+  ``benches/blocks/core.toml`` at tt).
+
+M1 expands rather than compresses
+  At gm/ID of about 11, M1 sits below its g3 zero crossing, so on a grounded
+  fold node the aux only made IM3 worse. In the full circuit the aux mostly
+  offsets the output side's compression. This moves the optimum away from the
+  plan's picture of a compressive M1 and is open for the next pass on the
+  core.
+
+Aux costs gain
+  Four aux units at 0.75 V took 2.8 dB of gain, against a budget below 1 dB.
+  Eight or twelve units raised the IIP3 peak by no more than 0.1 dB at a
+  larger gain cost, so the aux stays at four units.
+
+Negative input resistance at ss_cold
+  Rollett K fell to -0.61 between 1.1 and 1.5 GHz at ss_cold (core_sp), where
+  |S11| rose just above 1. It is the subject of the second pass on the core.
+
+Resistor temperature parameter
+  A resistor's ``temp=16.85`` instance parameter gave 317 K at 125 C rather
+  than 290 K. The noise benches read the corner temperature back through a
+  B-source (``temper``) and set ``dtemp`` so that the source sits at 290.0 K.
+
+Calibration path
+----------------
+
+Comparator offset from its latch
+  The comparator first gave 0 for both +1 mV and -1 mV inputs. The NAND latch
+  loaded the two StrongARM outputs unequally, depending on the stored state,
+  which acted as an offset of several mV. Equal inverters now buffer both
+  latch nodes ahead of a NOR latch.
+
+Replica drain at ss
+  The replica drain sat at 0.31 to 0.33 V at ss with a 32 um cascode biased by
+  a 1/16 copy, because the cascode gate needed more than the 1.08 V supply. A
+  128 um cascode with a 1/32 copy raised it to 0.38 V at ss and 0.43 V at tt.
+  The remaining gap to the aux drain at y is open (cal_replica at ss_cold).
+
+Reference switch drop
+  The ithr pin fell to 0.31 V at ss_cold because 0.39 V dropped across a 4 um
+  reference switch. A 16 um switch gives 0.41 V.
+
+Aux gate settling
+  The aux gate took 467 ns to settle within half an LSB at ss_cold with 2 um
+  PMOS devices in the switch tree. 4 um devices give 444 ns, inside the 450 ns
+  of nine clock cycles, with little margin (cal_settle).
+
+Parked code after moving the DAC window
+  Lowering the DAC window to centre the aux's best bias (diode width 0.47 to
+  0.8 um) left the replica's trip current at its first value, so the SAR
+  parked on code 30 at tt (``signoff sim signoff/kayfold.toml iip3 --corner
+  tt``). The trip point is retuned from the tracking study.
+
+Logic and benches
+-----------------
+
+Missing co-simulation file is only a warning
+  When sar.vvp is missing or its path has capitals, ngspice prints a warning
+  and runs on with the logic stuck. The benches build sar.vvp in the run folder
+  under a lowercase name and fail on those warnings (``kayfold/ngspice.py``).
+
+Two-tone step too coarse
+  The first iip3 run used a fixed 10 ps step after 20 ns of settling and gave
+  -11.4 dBm with an IM3 slope of 1.17, a numerical floor rather than IM3. At
+  code 16, a 1 ps step gave -3.02 dBm and a 2.5 ps step with gear integration
+  gave the same to 0.001 dB in 36 s against 84 s, so the benches use 2.5 ps
+  and 6 ns of settling.
+
+Duplicate transient runs
+  With ``.meas`` cards in the netlist and ``tran`` in ``.control``, ngspice ran
+  the transient twice. Measures now live in the control section.

@@ -1,0 +1,68 @@
+import numpy as np
+import pytest
+
+from kayfold import transient, wholecircuit
+
+VDD = 1.2
+
+
+def record(code=21, gain_db=12.0, en_at=0.5e-6, done_at=3.75e-6, supply_ma=5.0, ld_ma=4.5, ls_ma=2.5):
+    slow = np.linspace(0, wholecircuit.TONE_START, 4001)[:-1]
+    fast = np.arange(wholecircuit.TONE_START, wholecircuit.STOP, 1e-12)
+    time = np.concatenate((slow, fast))
+    step = lambda at: np.where(time >= at, VDD, 0.0)  # noqa: E731
+    columns = {"time": time, "en": step(en_at), "done": step(done_at)}
+    for bit, name in zip(range(4, -1, -1), wholecircuit.CODE_NODES):
+        columns[name] = np.full(time.size, VDD if code >> bit & 1 else 0.0)
+    amplitude = 0.01
+    tone = np.where(time >= wholecircuit.TONE_START,
+                    amplitude * np.sin(2 * np.pi * wholecircuit.TONE_HZ * (time - wholecircuit.TONE_START)), 0.0)
+    columns["rf_source"] = tone
+    columns["rfout"] = -tone / 2 * 10 ** (gain_db / 20)
+    columns["vdd"] = np.full(time.size, VDD)
+    columns["i(vdd)"] = np.full(time.size, -supply_ma * 1e-3)
+    columns["i(l.xdut.xanalog.xld.l1)"] = np.full(time.size, ld_ma * 1e-3)
+    columns["i(l.xdut.xanalog.xls.l1)"] = np.full(time.size, ls_ma * 1e-3)
+    return columns
+
+
+def test_known_whole_run():
+    result = wholecircuit.figures(record(), VDD)
+    assert result["cal_time_us"] == pytest.approx(3.25, abs=1e-3)
+    assert result["code"] == 21
+    assert result["gain_db"] == pytest.approx(12.0, abs=0.05)
+    assert result["power_mw"] == pytest.approx(6.0, rel=1e-6)
+    assert result["i2_ma"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_code_bits_are_read_msb_first():
+    assert wholecircuit.figures(record(code=0b00011), VDD)["code"] == 3
+    assert wholecircuit.figures(record(code=0b11000), VDD)["code"] == 24
+
+
+def test_branch_current_keeps_its_sign():
+    assert wholecircuit.figures(record(ld_ma=2.5, ls_ma=4.5), VDD)["i2_ma"] == pytest.approx(-2.0)
+
+
+def test_done_after_the_tone_fails():
+    with pytest.raises(wholecircuit.BenchError):
+        wholecircuit.figures(record(done_at=4.01e-6), VDD)
+
+
+def test_done_that_never_rises_fails():
+    columns = record()
+    columns["done"] = np.zeros_like(columns["time"])
+    with pytest.raises(transient.WaveformError):
+        wholecircuit.figures(columns, VDD)
+
+
+def test_missing_vector_fails():
+    columns = record()
+    del columns["rfout"]
+    with pytest.raises(transient.WaveformError):
+        wholecircuit.figures(columns, VDD)
+
+
+def test_tone_levels():
+    assert wholecircuit.tone_volts(-30) == pytest.approx(0.02, rel=1e-9)
+    assert wholecircuit.tone_volts(-40) == pytest.approx(0.02 / np.sqrt(10), rel=1e-9)
