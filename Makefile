@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/kayfold.toml
 
-.PHONY: all whole tables rtl pytest signoff test study crossings clean
+.PHONY: all whole tables rtl pytest signoff test study clean
 
 all: whole
 
@@ -33,8 +33,9 @@ test: tables rtl pytest
 	@cat signoff/pending
 	$(SIGNOFF) run $(CONFIG)
 
-study: tables rtl
-	$(PYTHON) scripts/tracking_study.py --out build/study
+study: rtl
+	$(SIGNOFF) sim benches/study/study.toml study
+	$(PYTHON) benches/study/table.py
 
 clean:
 	rm -rf build

@@ -18,7 +18,8 @@ XMpdac idac pref vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
 XMn1 vb1 vb1 vss vss sg13_lv_nmos w=6.3u l=0.13u ng=1
 
 * vb2 diode: one finger of M2, source resistor copies Ld's drop at 1/40
-XMn2 vb2 vb1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+* Mn2 sets I2 near 2.7 mA at tt, so that ss_cold still gets 1.9 mA through M2.
+XMn2 vb2 vb1 vss vss sg13_lv_nmos w=5u l=0.13u ng=1
 XRd vdd pd2 vss rppd w=1u l=2.6u
 XMp2 vb2 vb2 pd2 vdd sg13_lv_pmos w=5u l=0.13u ng=1
 

@@ -5,7 +5,10 @@
 * M1 at 2.5 mA sits at gm/ID of about 11 (gm 28 mS, Cgg about 175 fF).
 * Cex is kept small because every femtofarad on the gate costs gain at this current.
 XCin g gate cap_cmim w=36u l=36u
-XRb1 vb1 gate vss rhigh w=0.5u l=8u
+* Rb1 is kept short on purpose. Near 1.3 GHz Cgd into the inductive fold node made the
+* input resistance negative at ss_cold (K below 1), and the shunt loss of a short Rb1
+* adds about 7 ohm in series there while costing under 0.05 dB of NF at 5.2 GHz.
+XRb1 vb1 gate vss rhigh w=0.5u l=4u
 XM1 x gate s1 vss sg13_lv_nmos w=150u l=0.13u ng=30
 XCex gate s1 cap_cmim w=3.5u l=3.5u
 
@@ -22,9 +25,11 @@ XM3c y auxg vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 XM3d y auxg vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 
 * output coupling and ybias
-* M4 holds ybias near 0.48 V at 1.6 to 2 mA.
+* M4 runs near weak inversion (gm/ID about 19) so that y stays near 0.55 V at 1.08 V and cold, where
+* M2's drain headroom limits IM3. A wider M4 drops y far enough at ff_hot for the aux
+* to leave saturation.
 XCo y rfout cap_cmim w=11u l=11u
-XM4 ybias ybias vss vss sg13_lv_nmos w=300u l=0.13u ng=60
+XM4 ybias ybias vss vss sg13_lv_nmos w=600u l=0.13u ng=120
 XCyb ybias vss cap_cmim w=36u l=36u
 
 * bias decoupling

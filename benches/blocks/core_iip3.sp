@@ -1,21 +1,22 @@
 lna core two-tone iip3 against vaux
 .param amp=0.02
+.param lg=3.8n ls=0.3n ld=2.35n lo=3.65n vaux_v=0.67
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Iref iref 0 50u
 Vthr ithr 0 {vdd-0.35}
 Vdac idac 0 0.6
-Vaux vauxs 0 0.67
+Vaux vauxs 0 {vaux_v}
 Raux vauxs vaux 1k
 * two tones of -30 dBm available power each into 50 ohm
 V1 t1 0 dc 0 sin(0 {amp} 5.2g)
 V2 t2 t1 dc 0 sin(0 {amp} 5.3g)
 Rs t2 rfin 50
 Rl rfout 0 50
-XLg rfin g coil l=3.8n
-XLs s1 0 coil l=0.3n
-XLd vdd x coil l=2.35n
-XLo y ybias coil l=3.65n
+XLg rfin g coil l={lg}
+XLs s1 0 coil l={ls}
+XLd vdd x coil l={ld}
+XLo y ybias coil l={lo}
 Xbias iref en vb1 vb2 ithr idac vdd 0 lna_bias
 Xdut g s1 x y ybias rfout vb1 vb2 vaux vdd 0 lna_core
 .control
@@ -25,9 +26,15 @@ set wr_vecnames
 option reltol=1e-5
 
 * 6 ns to settle, then the last 10 ns common period on a 1 ps grid
-foreach millivolt 550 580 610 640 660 680 700 720 750 780 810
+foreach millivolt 530 560 585 610 640 660 685 710 740 770 800 825 850
   let volt = $millivolt / 1000
   alter vaux dc = $&volt
+  op
+  let i3_ma = 1000 * (@n.xdut.xm3a.nsg13_lv_nmos[ids] + @n.xdut.xm3b.nsg13_lv_nmos[ids] + @n.xdut.xm3c.nsg13_lv_nmos[ids] + @n.xdut.xm3d.nsg13_lv_nmos[ids])
+  let i2_ma = 1000 * @n.xdut.xm2.nsg13_lv_pmos[ids]
+  echo "tone_v{$millivolt}_i3_ma = $&i3_ma"
+  echo "tone_v{$millivolt}_i2_ma = $&i2_ma"
+  destroy all
   tran 1p 16n 0 1p
   linearize v(rfout)
   wrdata tone_v{$millivolt}.txt v(rfout)

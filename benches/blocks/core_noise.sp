@@ -1,10 +1,11 @@
 lna core noise figure
+.param lg=3.8n ls=0.3n ld=2.35n lo=3.65n vaux_v=0.67
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Iref iref 0 50u
 Vthr ithr 0 {vdd-0.35}
 Vdac idac 0 0.6
-Vaux vauxs 0 0.67
+Vaux vauxs 0 {vaux_v}
 Raux vauxs vaux 1k
 * The source resistor gets a dtemp to sit at 290 K at every corner, and the load is
 * noiseless so that NF counts the amplifier alone. The resistor's own temp= instance
@@ -14,10 +15,10 @@ Rs src rfin 50
 Rl rfout 0 50 noisy=0
 Bcelsius celsius 0 v=temper
 Rcelsius celsius 0 1meg
-XLg rfin g coil l=3.8n
-XLs s1 0 coil l=0.3n
-XLd vdd x coil l=2.35n
-XLo y ybias coil l=3.65n
+XLg rfin g coil l={lg}
+XLs s1 0 coil l={ls}
+XLd vdd x coil l={ld}
+XLo y ybias coil l={lo}
 Xbias iref en vb1 vb2 ithr idac vdd 0 lna_bias
 Xdut g s1 x y ybias rfout vb1 vb2 vaux vdd 0 lna_core
 .control

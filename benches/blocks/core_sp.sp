@@ -1,17 +1,18 @@
 lna core s-parameters
+.param lg=3.8n ls=0.3n ld=2.35n lo=3.65n vaux_v=0.67
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Iref iref 0 50u
 Vthr ithr 0 {vdd-0.35}
 Vdac idac 0 0.6
-Vaux vauxs 0 0.67
+Vaux vauxs 0 {vaux_v}
 Raux vauxs vaux 1k
 V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
-XLg rfin g coil l=3.8n
-XLs s1 0 coil l=0.3n
-XLd vdd x coil l=2.35n
-XLo y ybias coil l=3.65n
+XLg rfin g coil l={lg}
+XLs s1 0 coil l={ls}
+XLd vdd x coil l={ld}
+XLo y ybias coil l={lo}
 Xbias iref en vb1 vb2 ithr idac vdd 0 lna_bias
 Xdut g s1 x y ybias rfout vb1 vb2 vaux vdd 0 lna_core
 .control

@@ -1,0 +1,60 @@
+# Kayfold
+
+Kayfold is a 5.2 GHz folded-cascode low-noise amplifier for the 5 GHz receiver of a wireless medical telemetry chip, on IHP SG13G2 with sg13_lv devices at 1.2 V. An NMOS common-source input with inductive degeneration drives a PMOS common-gate stage through a fold node, and an auxiliary NMOS, driven from the fold node and summing its drain current into the output, is biased so that its third-order term works against the folded branch's. Because that bias drifts with process and temperature, a start-up calibration finds it at every power-up: a 5-bit rppd resistor-string DAC sets the aux gate, a scaled replica of the aux compares its current against a fraction of the main branch current in a StrongARM comparator, and a SystemVerilog SAR runs the search on a 20 MHz clock, parks the code and powers the comparator down. The product works from 1.08 to 1.32 V and from -40 to 125 C.
+
+```
+ rfin --Lg--Cin--+ M1 gate (vb1 via rhigh)           vdd --Ld--+ x (fold node)
+                 M1 drain -------------------------------------+
+                 M1 source --Ls-- vss                          |
+                                                               +-- M2 (PMOS CG, gate vb2) --+ y --Co-- rfout
+                                                               |                            |
+                                                               +--Cc--+ M3 gate             +--Lo-- ybias (M4 diode)
+                                                                      | (vdac via rhigh)    |
+                                                               M3 (aux NMOS) source vss     M3 drain
+
+ iref --> lna_bias --> vb1, vb2, idac --> aux_dac --> vdac --> M3 gate and aux_replica
+                       ithr -----------------------------------------> aux_replica --> vrep, vthr --> comparator --> sar
+```
+
+## Results
+
+RESULTS
+
+## Blocks
+
+| Block | File | Ports |
+|---|---|---|
+| lna_core | circuits/lna_core.spice | g s1 x y ybias rfout vb1 vb2 vaux vdd vss |
+| coil | circuits/coil.spice | a b (parameter l), Q = 10 at 5.2 GHz |
+| lna_bias | circuits/lna_bias.spice | iref en vb1 vb2 ithr idac vdd vss |
+| aux_dac | circuits/aux_dac.spice | d4 d3 d2 d1 d0 idac vdac vdd vss |
+| aux_replica | circuits/aux_replica.spice | vdac ithr rep_en vrep vthr vdd vss |
+| comparator | circuits/comparator.spice | inp inn clk en out vdd vss |
+| sar_io | circuits/sar_io.spice | kit standard-cell buffers between the SAR and the analog blocks |
+| sar | rtl/sar.sv | clk en cmp code[4:0] cmp_clk rep_en done |
+| kayfold_analog | circuits/kayfold_analog.spice | rfin rfout iref en d4..d0 cmp_clk rep_en cmp vdd_rf vss_rf vdd vss |
+| kayfold | circuits/kayfold.spice | rfin rfout iref en clk done code4..code0 vdd vss |
+
+The top pins are rfin and rfout (50 ohm, AC coupled inside), vdd and vss, iref (50 uA sunk from the pin by the chip's bias), en (enable and calibration start), clk (20 MHz, running before en), done and code[4:0].
+
+## Using it
+
+Two commands do all the set-up and work on a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make` | builds the sizing tables and the SAR, then runs the whole-circuit bench at tt and prints its figures |
+| `make test` | what CI runs: tables, SAR build, the pytest tests, the pending list and `signoff run signoff/kayfold.toml` |
+| `make study` | the calibration tracking study, outside CI (about 15 minutes on 8 cores) |
+
+CI (`.ci/run`) installs what it uses and then calls `make test`. The Python scripts and measurements need numpy, scipy, scikit-rf, pytest, matplotlib and gdstk from PyPI (requirements.txt). The simulators come with the machine: ngspice 45 with its Icarus co-simulation bridge (d_cosim, ivlng), Icarus Verilog, and the ihp-sg13g2 kit under `PDK_ROOT`.
+
+## Sign-off
+
+The project needs `signoff`, the machine's sign-off command, which runs the benches at the locked corners and holds every figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. The locked limits are an exact copy in signoff/kayfold.limits.toml; benches, cells and faults are in signoff/kayfold.toml.
+
+## Documents
+
+- doc/design_review.rst: the review of the plan, one row for each failing case, with its fix and the run that covers it.
+- doc/calibration.rst: the tracking study and the choice of the threshold's temperature law.
+- doc/design_failures.rst: the design failures met so far, with cause and fix.
