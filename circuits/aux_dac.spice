@@ -1,4 +1,5 @@
 * aux_dac: 5-bit rppd string on an aux-type diode, transmission-gate tree
+* Written by scripts/aux_dac_netlist.py; edit the script, not this file.
 * wdiode sets the window bottom (code 0 sits at the diode's Vgs at idac).
 * lseg sets the LSB (one rppd segment carries idac).
 .subckt aux_dac d4 d3 d2 d1 d0 idac vdac vdd vss wdiode=0.8u lseg=1.12u

@@ -1,4 +1,4 @@
-* comparator: StrongARM latch, NAND set-reset latch and output inverter
+* comparator: StrongARM latch, NOR set-reset latch and output inverter
 .subckt comparator inp inn clk en out vdd vss
 
 * clock gate, so en low parks the latch in reset with no static path
