@@ -50,4 +50,52 @@ nearest code.
 Tracking study
 --------------
 
-STUDY
+The study asks whether the threshold follows the aux's best bias. At each
+condition below, the whole circuit first calibrates and parks its code. Then
+kayfold_analog, with the code held by the bench, gets two tones of -30 dBm at
+5.2 and 5.3 GHz at every one of the 32 codes, and the code with the best IIP3
+(worse sideband) is the best code. The conditions are tt at 1.2 V and -40,
+27 and 125 C, and ss and ff at 1.2 V and 27 C with the passives of their
+locked corners. All figures are from the schematic, made by ``make study``
+(``signoff sim benches/study/study.toml study`` and
+``python3 benches/study/table.py``) on 2026-12-23, with the circuits of this
+commit.
+
+========= ========= ================== =========== =========== ============= ====== =========== ============= =======
+Condition Best code IIP3 at best (dBm) at best - 1 at best + 1 I3/I2 at best Maxima Parked code Parked - best I2 (mA)
+========= ========= ================== =========== =========== ============= ====== =========== ============= =======
+tt_cold   19        -1.321             -1.321      -1.323      0.1421        1      10          -9            2.5369 
+tt_27     12        -0.623             -0.626      -0.623      0.1060        1      11          -1            2.7039 
+tt_hot    0         -1.128             none        -1.160      0.0640        1      15          15            3.0416 
+ss_27     22        -2.118             -2.119      -2.119      0.1608        1      9           -13           2.4092 
+ff_27     0         -2.265             none        -2.289      0.0662        1      13          13            3.0016 
+========= ========= ================== =========== =========== ============= ====== =========== ============= =======
+
+IIP3 at the parked code was -1.40, -0.63, -1.96, -2.29 and -2.79 dBm in the
+order of the table, so the code error cost 0.08, 0.00, 0.83, 0.17 and 0.53 dB
+of IIP3. Over the whole window IIP3 moved by only 0.3 dB at -40 C and by
+2.3 dB at 125 C.
+
+What the study shows
+--------------------
+
+The best code falls as the temperature rises, from 19 at -40 C through 12 at
+27 C to the bottom of the window at 125 C, and the aux current ratio at the
+best code falls with it, from 0.142 to 0.064. The plan expected the opposite,
+an optimum that grows as T^0.5 to T^1.5. The reason is that the four-unit aux
+is far too weak to cancel the folded branch's IM3 (about a tenth of what
+cancellation needs, see the design review). Its best bias is therefore the
+zero crossing of its own g3, where it adds the least distortion, and that
+crossing moves down in current as the temperature rises. The parked code
+moves the other way, from 10 to 15, which means that at a fixed code the
+replica current falls against ithr (mirrored from the flat iref) as the
+temperature rises.
+
+A reference with a designed slope could follow this zero crossing. It would
+have to fall by about 2.2 times against I2 from -40 to 125 C. We leave the
+law open, because the zero crossing is not the bias the technique is meant to
+find. Once the aux drive is reworked so that its cubic term can cancel the
+branch's, the best bias becomes a true cancellation point, with a different
+temperature behaviour, and the study must be run again before the law is
+chosen. Until then the threshold is the flat ithr mirror, and the cal_code
+rows stay pending (they also need the model).

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who saw only the
 requirements and the plan. Each finding below is a failing case worked
 through by hand, with the fix that the plan took and the run that covers it.
-The second table holds cases found later by reading the plan again, each with
-the shortest simulation that was run for it.
+The second table holds cases found later, by reading the plan again (C1 and
+C2) or in simulation (C3), with what was run for each.
 
 Findings on the plan
 --------------------
@@ -27,8 +27,10 @@ Findings on the plan
      - Tracking study (``make study``) measures the best code by two-tone
        sweep at tt over temperature and at ss and ff; the bias law is chosen
        from it (see the calibration note).
-     - ``make study`` table in the calibration note; cal_code rows (pending
-       until the model exists)
+     - ``make study``, recorded in the calibration note. The best code fell
+       from 19 to 0 between -40 and 125 C while the parked code rose from 10
+       to 15, so the law stays open (see C3). cal_code rows pending until the
+       model exists
    * - R2
      - A source-driven aux reaches y only through the fold node's share of
        the current (about 0.11), and the two IM3 sidebands see different
@@ -36,7 +38,8 @@ Findings on the plan
      - serious
      - The aux is gate-driven from x through Cc and sums its drain current
        into y with its source on vss. Both sidebands are measured.
-     - iip3 bench (worse sideband)
+     - iip3 bench (worse sideband), met at every corner in the sign-off run
+       of 2026-12-23, worst -5.95 dBm at ff_hot
    * - R3
      - The fit deck swept the aux at its gate while the circuit drove its
        source, misjudging g33 by about n cubed.
@@ -51,15 +54,17 @@ Findings on the plan
      - serious
      - Drop of about 0.35 V at tt and at most 0.4 V at ss with wcs rppd,
        vrep at least 0.15 V above y.
-     - Replica block bench at ss with wcs rppd (benches/blocks)
+     - Replica block bench (cal_replica in benches/blocks/cal.toml): 0.36 V
+       at tt, 0.39 and 0.40 V at ss. The replica drain sits at 0.38 V at ss
+       against about 0.45 V at y, still open
    * - R5
      - Replica mismatch alone gives 3 to 5 mV sigma and the SAR rounds down,
        so a 20-draw run fails often.
      - serious
      - The replica is larger than the aux (two aux units for each one), and
        k sits half an LSB above the code edge to round to nearest.
-     - cal_code_mismatch (pending until the model exists); cal_time_mismatch
-       prints the parked code of every seed
+     - cal_code_mismatch, pending until the model exists. See C1 for the
+       measured spread of the parked code
    * - R6
      - Where cancellation is resolution-limited, one code of error costs up
        to 4.8 dB of IIP3.
@@ -71,7 +76,8 @@ Findings on the plan
        judges a broken bias.
      - serious
      - At most 4 mV a code, a 120 mV window, I3(31) below I2/2 at ff_cold.
-     - sparam prints i3_ratio at code 31 at every corner
+     - sparam prints i3_ratio_code31 at every corner: 0.11 to 0.24 in the
+       sign-off run of 2026-12-23, 0.157 at ff_cold
    * - R8
      - g33 has a peak, so two codes can both cancel at -40 C and the best
        code jumps by 16 to 25 codes with the seed.
@@ -83,7 +89,9 @@ Findings on the plan
        k I2 no longer tracks the branch.
      - serious
      - An rppd source resistor on the vb2 diode replicates the drop.
-     - whole prints i2_ma from the coil currents at every corner
+     - whole prints i2_ma from the coil currents: 1.92 mA at ss_cold to
+       3.75 mA at ff_hot in the sign-off run of 2026-12-23. The spread comes
+       from the mirror's drain voltage, not from Ld, and is still open
    * - R10
      - The calibration took 3.70 us plus the enable phase, not 3.45 us.
      - moderate
@@ -107,7 +115,8 @@ Findings on the plan
      - moderate
      - DAC settling after a code step is simulated with the aux load at
        ss_cold and kept within the 9 settle cycles.
-     - DAC block bench; cal_code
+     - DAC settling bench (cal_settle): 444 ns at ss_cold against the 450 ns
+       of nine cycles, with a 50 kohm and 1 pF load
 
 Later cases
 -----------
@@ -125,15 +134,32 @@ Later cases
      - A 0.12 LSB random budget needs about 100 um2 of aux gate, which kills
        its fT at 5.2 GHz. A fast aux of a few um2 gives about 0.6 LSB sigma.
      - serious
-     - The replica is twice the aux, from repeated units, and the aux length
-       is set by 5.2 GHz cancellation. The mismatch seeds run in CI
-       (cal_time_mismatch prints their codes).
-     - cal_code_mismatch, still open and listed
+     - Still open. The replica is four aux units, the same as the aux, from
+       repeated instances. The four seeds moved the parked code by +4, +1, +2
+       and -9 codes from the nominal one, alike at all five corners
+       (whole bench, sign-off run of 2026-12-23). At the aux's gm/ID of about
+       6, one LSB is only 2.3% of its current, so mirror and resistor
+       mismatch weigh as much as the threshold voltages. The bias mirror
+       (ithr) and the replica need far more area before the budget can hold.
+     - cal_code_mismatch, pending
    * - C2
      - The RF rows are required on the extracted core, but their benches run
        the schematic, so a layout that detunes y would pass.
      - serious
-     - The core and replica get their layout and an analog-kind
-       configuration when they are drawn. Until then signoff marks each such
-       row as a schematic result, and the extracted rows stay pending.
-     - signoff/pending rows for the layouts
+     - Not built yet. The core and replica get their layout and an
+       analog-kind configuration when they are drawn. Until then signoff
+       prints each RF row as met on the schematic, and the layouts stand in
+       signoff/pending.
+     - signoff/pending rows layout_lna_core and layout_aux_replica
+   * - C3
+     - Found in simulation: the four-unit aux is about ten times too weak to
+       cancel. At tt its IM3 current is 0.12 uA against 1.6 uA from M1's
+       drain, one unit's g3 is at most 0.0026 A/V^3 against the 0.03 A/V^3
+       needed, and the branch's IM3 is about 40 degrees out of phase with its
+       fundamental. The best code is then the aux's g3 zero crossing, and
+       IIP3 moves by 0.3 to 2.3 dB over the whole window.
+     - serious
+     - Not fixed in this cut. It needs a change of the aux drive or size,
+       which changes the architecture and gets its own review. IIP3 still
+       meets -7 dBm at every corner without real cancellation.
+     - core_iip3 block bench over vaux; ``make study``

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from kayfold.wrdata import read_table
+
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
 
@@ -24,22 +26,7 @@ def read_wrdata(path):
     A complex vector appears as two columns under the same name (real, then
     imaginary part). Returns the scale name and a dict of name to array.
     """
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"{path}: {error.strerror}") from error
-    if len(lines) < 2:
-        raise MeasureError(f"{path}: no data rows")
-    header = lines[0]
-    try:
-        data = np.array([[float(word) for word in row] for row in lines[1:]])
-    except ValueError as error:
-        raise MeasureError(f"{path}: unreadable number ({error})") from error
-    if data.ndim != 2 or data.shape[1] != len(header):
-        raise MeasureError(f"{path}: rows do not match the header's {len(header)} columns")
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: non-finite value")
+    header, data = read_table(path, MeasureError)
 
     vectors = {}
     column = 1

@@ -7,6 +7,8 @@ import sys
 
 import numpy as np
 
+from kayfold.wrdata import read_table
+
 DIRECTIONS = ("rise", "fall")
 
 
@@ -156,22 +158,11 @@ def _bare(name):
 
 def read_wrdata(path):
     """Vectors of an ngspice wrdata file written with wr_vecnames, by name, with 'time' first."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise WaveformError(f"can't read {path}: {error.strerror}") from None
-    if len(lines) < 3:
+    header, table = read_table(path, WaveformError)
+    if len(table) < 2:
         raise WaveformError(f"{path} holds fewer than two points")
-    header = lines[0]
     if header[0].lower() != "time":
         raise WaveformError(f"{path} has no header of vector names; set wr_vecnames before wrdata")
-    if any(len(line) != len(header) for line in lines[1:]):
-        raise WaveformError(f"{path} has rows of another width than its header")
-    try:
-        table = np.array([[float(word) for word in line] for line in lines[1:]])
-    except ValueError:
-        raise WaveformError(f"{path} holds a line that is not numbers") from None
 
     # Either one time column (wr_singlescale) or one before each vector
     if header.count(header[0]) == 1:

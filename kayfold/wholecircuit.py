@@ -151,9 +151,9 @@ def figures(columns, vdd, log=""):
         "power_mw": power * 1e3,
         "i2_ma": (drain - source) * 1e3,
     }
-    match = re.search(r"Total CPU time \(seconds\) = ([0-9.]+)", log)
+    match = re.search(r"Total analysis time \(seconds\) = ([0-9.]+)", log)
     if match:
-        result["cpu_s"] = float(match.group(1))
+        result["analysis_s"] = float(match.group(1))
     return result
 
 

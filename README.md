@@ -18,7 +18,33 @@ Kayfold is a 5.2 GHz folded-cascode low-noise amplifier for the 5 GHz receiver o
 
 ## Results
 
-RESULTS
+Every figure below is from the schematic (no layout is drawn yet) and was made by the sign-off run `signoff run signoff/kayfold.toml` of 2026-12-23 on the circuits of this commit, at the five locked corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 125 C, slow passives), ff_cold and ff_hot (1.32 V, -40 and 125 C, fast passives). The worst corner is named.
+
+| Row | Limit | Worst | At | Best corner | Source | Status |
+|---|---|---|---|---|---|---|
+| S21 at 5.2 GHz, worst of codes 0, 16, 31 | at least 10 dB | 12.23 dB | ss_hot | 13.29 dB | schematic | met, extracted core not drawn yet |
+| Noise figure at 5.2 GHz | at most 5 dB | 2.75 dB | ss_hot | 1.65 dB | schematic | met, extracted core not drawn yet |
+| S11, 5.15 to 5.35 GHz | at most -8 dB | -11.11 dB | ff_hot | -12.34 dB | schematic | met, extracted core not drawn yet |
+| Rollett K, 0.1 to 20 GHz | above 1 | 2.80 | ff_cold | 3.00 | schematic | met, extracted core not drawn yet |
+| IIP3 at the parked code | at least -7 dBm | -5.95 dBm | ff_hot | -0.63 dBm (tt) | schematic | met |
+| Gain of a -40 dBm tone after calibration, whole circuit | at least 10 dB | 12.45 dB | ss_hot | 13.78 dB | schematic | met (tt: 13.35 dB) |
+| Enable to done | at most 4 us | 3.2475 us | every corner and seed | | schematic | met |
+| Power at tt after calibration | at most 10 mW | 6.47 mW | tt | | schematic | met |
+| Parked code within 1 LSB of the model's best | at most 1 LSB | | | | | pending, needs the model |
+| Model IIP3 against transistors at tt | within 3 dB | | | | | pending, model not built |
+| Stretch: IIP3 at tt | at least 0 dBm | -0.63 dBm | tt | | schematic | missed (gates nothing) |
+| Stretch: NF at tt | at most 3.5 dB | 2.11 dB | tt | | schematic | met |
+
+In the tracking study (`make study`, transistor two-tone sweeps over every code) the calibration parked 1 code from the best-IIP3 code at tt and 27 C, and 9 to 15 codes away at -40 and 125 C and at ss and ff, and the four fixed mismatch seeds of the sign-off run move the parked code by up to 9 codes. The aux is too weak to cancel the folded branch's IM3, so IIP3 moves little with the code. doc/calibration.rst and doc/design_review.rst give the figures. Everything not yet met or built is listed in signoff/pending.
+
+## Run times
+
+| Run | Time | Source |
+|---|---|---|
+| One whole-circuit run (calibration and tone) at tt | 109 to 111 s of ngspice analysis time, on one thread | `signoff sim signoff/kayfold.toml whole --corner tt`, nominal and four seeds, 2026-12-23 |
+| Sign-off run, every bench at every corner | 23 min 24 s wall, 82 min of CPU, on 8 cores shared with the tracking study | `signoff run signoff/kayfold.toml`, 2026-12-23 |
+| CI, `.ci/run` in a clean clone | CI_TIME | `time bash .ci/run`, 2026-12-23 |
+| Tracking study, 5 conditions of 32 two-tone runs | about 27 min wall on 8 cores shared with the sign-off run | `make study`, 2026-12-23 |
 
 ## Blocks
 
