@@ -30,7 +30,22 @@ Aux costs gain
 
 Negative input resistance at ss_cold
   Rollett K fell to -0.61 between 1.1 and 1.5 GHz at ss_cold (core_sp), where
-  |S11| rose just above 1. It is the subject of the second pass on the core.
+  |S11| rose just above 1. M1's Cgd looks into a fold node that is inductive
+  below resonance, which makes the input conductance negative there. Rb1 was
+  shortened from 8 to 4 um of rhigh. Its shunt loss at the gate adds about
+  7 ohm in series near 1.3 GHz and about 0.1 ohm at 5.2 GHz, and K min at
+  ss_cold rose to 2.94 at a cost of 0.04 dB of NF.
+
+Aux too weak to cancel
+  At tt the aux's IM3 current is 0.12 uA against 1.6 uA from M1's drain.
+  Cancelling would need an aux g3 of about 0.03 A/V^3, and one unit gives at
+  most 0.0026 A/V^3. The best bias is therefore the aux's g3 zero crossing,
+  where it does the least harm. This needs an architecture change and is open.
+
+y level against the aux's headroom
+  A 900 um M4 lowered y enough to gain 0.35 dB of IIP3 at ss_cold, but at
+  ff_hot y fell to 0.38 V, the aux left saturation and IIP3 dropped to
+  -6.6 dBm. M4 is 600 um as a compromise.
 
 Resistor temperature parameter
   A resistor's ``temp=16.85`` instance parameter gave 317 K at 125 C rather
@@ -77,10 +92,11 @@ Missing co-simulation file is only a warning
 
 Two-tone step too coarse
   The first iip3 run used a fixed 10 ps step after 20 ns of settling and gave
-  -11.4 dBm with an IM3 slope of 1.17, a numerical floor rather than IM3. At
-  code 16, a 1 ps step gave -3.02 dBm and a 2.5 ps step with gear integration
-  gave the same to 0.001 dB in 36 s against 84 s, so the benches use 2.5 ps
-  and 6 ns of settling.
+  -11.4 dBm at code 30 with an IM3 slope of 1.17, far from the slope of 3 of a
+  true third-order product, which points at a numerical floor. A comparison at
+  code 16 gave -3.02 dBm with a 1 ps step, the same to 0.001 dB with 2.5 ps
+  and gear integration (36 s against 84 s), and 0.2 dB less with 5 ps. The
+  benches now use 2.5 ps and 6 ns of settling.
 
 Duplicate transient runs
   With ``.meas`` cards in the netlist and ``tran`` in ``.control``, ngspice ran

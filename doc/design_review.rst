@@ -139,8 +139,13 @@ Later cases
        and -9 codes from the nominal one, alike at all five corners
        (whole bench, sign-off run of 2026-12-23). At the aux's gm/ID of about
        6, one LSB is only 2.3% of its current, so mirror and resistor
-       mismatch weigh as much as the threshold voltages. The bias mirror
-       (ithr) and the replica need far more area before the budget can hold.
+       mismatch weigh as much as the threshold voltages. The trip bench
+       (``signoff sim benches/blocks/trip.toml trip --corner tt --schematic
+       --samples 4``) found the trip codes 14, 12, 12 and 2, ithr from 103 to
+       119 uA (sigma 6.5%, about 3 LSB) and the DAC tap at code 16 from 0.682
+       to 0.712 V (sigma 13.5 mV, from the 0.8 um string diode). The ithr
+       mirror (0.13 um devices) and the string diode need far more area, and
+       the replica more units, before the budget can hold.
      - cal_code_mismatch, pending
    * - C2
      - The RF rows are required on the extracted core, but their benches run

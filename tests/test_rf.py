@@ -3,6 +3,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+import skrf
 
 from kayfold import rf
 
@@ -194,3 +195,11 @@ def test_command_line(tmp_path, capsys):
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["iip3_dbm"]) == pytest.approx(dbm(math.sqrt(1 / 3)), abs=0.05)
     assert rf.main(["sparam", str(tmp_path / "absent.txt")]) == 1
+
+
+def test_rollett_k_agrees_with_scikit_rf():
+    freq = np.linspace(1e9, 10e9, 7)
+    rng = np.random.default_rng(7)
+    s = (rng.normal(size=(7, 2, 2)) + 1j * rng.normal(size=(7, 2, 2))) * 0.4
+    network = skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="hz"), s=s)
+    assert np.allclose(rf.rollett_k(s), network.stability, rtol=1e-9)

@@ -18,7 +18,7 @@ Kayfold is a 5.2 GHz folded-cascode low-noise amplifier for the 5 GHz receiver o
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) and was made by the sign-off run `signoff run signoff/kayfold.toml` of 2026-12-23 on the circuits of this commit, at the five locked corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 125 C, slow passives), ff_cold and ff_hot (1.32 V, -40 and 125 C, fast passives). The worst corner is named.
+Every figure below is from the schematic (no layout is drawn yet) and was made by the sign-off run `signoff run signoff/kayfold.toml` inside `.ci/run` in a clean clone on 2026-12-23, on the circuits of this commit, at the five locked corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 125 C, slow passives), ff_cold and ff_hot (1.32 V, -40 and 125 C, fast passives). The worst corner is named.
 
 | Row | Limit | Worst | At | Best corner | Source | Status |
 |---|---|---|---|---|---|---|
@@ -35,15 +35,14 @@ Every figure below is from the schematic (no layout is drawn yet) and was made b
 | Stretch: IIP3 at tt | at least 0 dBm | -0.63 dBm | tt | | schematic | missed (gates nothing) |
 | Stretch: NF at tt | at most 3.5 dB | 2.11 dB | tt | | schematic | met |
 
-In the tracking study (`make study`, transistor two-tone sweeps over every code) the calibration parked 1 code from the best-IIP3 code at tt and 27 C, and 9 to 15 codes away at -40 and 125 C and at ss and ff, and the four fixed mismatch seeds of the sign-off run move the parked code by up to 9 codes. The aux is too weak to cancel the folded branch's IM3, so IIP3 moves little with the code. doc/calibration.rst and doc/design_review.rst give the figures. Everything not yet met or built is listed in signoff/pending.
+In the tracking study (`make study`, transistor two-tone sweeps over every code) the calibration parked 1 code from the best-IIP3 code at tt and 27 C, and 9 to 15 codes away at -40 and 125 C and at ss and ff, and the four fixed mismatch seeds of the sign-off run move the parked code by up to 9 codes. The aux is too weak to cancel the folded branch's IM3, so IIP3 moves little with the code. The Calibration note (Tracking study) and the Design review (cases C1 and C3) give the figures. Everything not yet met or built is listed in signoff/pending.
 
 ## Run times
 
 | Run | Time | Source |
 |---|---|---|
 | One whole-circuit run (calibration and tone) at tt | 109 to 111 s of ngspice analysis time, on one thread | `signoff sim signoff/kayfold.toml whole --corner tt`, nominal and four seeds, 2026-12-23 |
-| Sign-off run, every bench at every corner | 23 min 24 s wall, 82 min of CPU, on 8 cores shared with the tracking study | `signoff run signoff/kayfold.toml`, 2026-12-23 |
-| CI, `.ci/run` in a clean clone | CI_TIME | `time bash .ci/run`, 2026-12-23 |
+| CI, `.ci/run` in a clean clone, sign-off run included | 10 min 0 s wall, 70 min of CPU, on 8 cores | `time bash .ci/run` with an empty HOME, 2026-12-23 |
 | Tracking study, 5 conditions of 32 two-tone runs | about 27 min wall on 8 cores shared with the sign-off run | `make study`, 2026-12-23 |
 
 ## Blocks
@@ -73,7 +72,7 @@ Two commands do all the set-up and work on a fresh machine:
 | `make test` | what CI runs: tables, SAR build, the pytest tests, the pending list and `signoff run signoff/kayfold.toml` |
 | `make study` | the calibration tracking study, outside CI (about 15 minutes on 8 cores) |
 
-CI (`.ci/run`) installs what it uses and then calls `make test`. The Python scripts and measurements need numpy, scipy, scikit-rf, pytest, matplotlib and gdstk from PyPI (requirements.txt). The simulators come with the machine: ngspice 45 with its Icarus co-simulation bridge (d_cosim, ivlng), Icarus Verilog, and the ihp-sg13g2 kit under `PDK_ROOT`.
+CI (`.ci/run`) installs what it uses and then calls `make test`. The Python scripts, measurements and tests need numpy, scikit-rf (a cross-check of Rollett K) and pytest from PyPI (requirements.txt); scipy, which the specification names for the model, comes in with the model. The simulators come with the machine: ngspice 45 with its Icarus co-simulation bridge (d_cosim, ivlng), Icarus Verilog, and the ihp-sg13g2 kit under `PDK_ROOT`.
 
 ## Sign-off
 
@@ -81,6 +80,8 @@ The project needs `signoff`, the machine's sign-off command, which runs the benc
 
 ## Documents
 
-- doc/design_review.rst: the review of the plan, one row for each failing case, with its fix and the run that covers it.
-- doc/calibration.rst: the tracking study and the choice of the threshold's temperature law.
-- doc/design_failures.rst: the design failures met so far, with cause and fix.
+| Title | File | Content |
+|---|---|---|
+| Design review | doc/design_review.rst | the review of the plan, one row for each failing case, with its fix and the run that covers it |
+| Calibration | doc/calibration.rst | the search, the trip point, the tracking study and the threshold's temperature law |
+| Design failures | doc/design_failures.rst | the design failures met so far, with cause and fix |
