@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/kayfold.toml
 
-.PHONY: all whole tables rtl pytest signoff test study clean
+.PHONY: all whole tables rtl search pytest signoff test study clean
 
 all: whole
 
@@ -18,6 +18,11 @@ rtl: build/rtl/sar.vvp
 build/rtl/sar.vvp: rtl/sar.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+search: rtl/sar.sv rtl/tb_sar_search.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/tb_sar_search.vvp rtl/sar.sv rtl/tb_sar_search.sv
+	vvp -n build/rtl/tb_sar_search.vvp
 
 whole: tables rtl
 	$(SIGNOFF) sim $(CONFIG) whole --corner tt

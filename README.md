@@ -60,6 +60,8 @@ In the tracking study (`make study`, transistor two-tone sweeps over every code)
 | kayfold_analog | circuits/kayfold_analog.spice | rfin rfout iref en d4..d0 cmp_clk rep_en cmp vdd_rf vss_rf vdd vss |
 | kayfold | circuits/kayfold.spice | rfin rfout iref en clk done code4..code0 vdd vss |
 
+The schematics carry estimated wire loads (cparasitic) on the nets that matter. The kit's MOS subcircuit computes junction areas from w and ng when as and ad are left at 0; the operating point of M1 (w = 150 um, 30 fingers) shows as = 30 um2 and ad = 28.5 um2 (direct ngspice operating point, 2026-12-23).
+
 The top pins are rfin and rfout (50 ohm, AC coupled inside), vdd and vss, iref (50 uA sunk from the pin by the chip's bias), en (enable and calibration start), clk (20 MHz, running before en), done and code[4:0].
 
 ## Using it
@@ -70,6 +72,7 @@ Two commands do all the set-up and work on a fresh machine:
 |---|---|
 | `make` | builds the sizing tables and the SAR, then runs the whole-circuit bench at tt and prints its figures |
 | `make test` | what CI runs: tables, SAR build, the pytest tests, the pending list and `signoff run signoff/kayfold.toml` |
+| `make search` | a plain Icarus run of the SAR against a modelled threshold, for a few thresholds |
 | `make study` | the calibration tracking study, outside CI (about 15 minutes on 8 cores) |
 
 CI (`.ci/run`) installs what it uses and then calls `make test`. The Python scripts, measurements and tests need numpy, scikit-rf (a cross-check of Rollett K) and pytest from PyPI (requirements.txt); scipy, which the specification names for the model, comes in with the model. The simulators come with the machine: ngspice 45 with its Icarus co-simulation bridge (d_cosim, ivlng), Icarus Verilog, and the ihp-sg13g2 kit under `PDK_ROOT`.
