@@ -63,7 +63,7 @@ CALIBRATION = """
 * supply, reference and clock
 Vdd vdd 0 {vdd}
 Iref iref 0 50u
-Vclk clk_source 0 pulse(0 {vdd} 10n 200p 200p 24.8n 50n)
+Vclk clk_source 0 pulse(0 {vdd} 10n 200p 200p {clock_high} {clock_period})
 Rclk clk_source clk 200
 Cclk clk 0 50f
 Ven en_source 0 pwl(0 0 {en_rise} 0 {en_end} {vdd})
@@ -106,7 +106,8 @@ def calibrate(folder, header, netlist, vdd, tone_dbm=-40.0):
     build_logic(folder)
     deck = preamble("Kayfold whole circuit: enable, calibrate, park, amplify", header, netlist)
     deck += CALIBRATION.format(
-        vdd=vdd, en_rise=EN_RISE, en_end=EN_RISE + 200e-12, tone=tone_volts(tone_dbm),
+        vdd=vdd, clock_period=1 / CLOCK_HZ, clock_high=0.5 / CLOCK_HZ - 200e-12,
+        en_rise=EN_RISE, en_end=EN_RISE + 200e-12, tone=tone_volts(tone_dbm),
         tone_hz=TONE_HZ, tone_start=TONE_START, source_ohm=SOURCE_OHM, stop=STOP,
     )
     log = run(deck, folder, "whole")
@@ -141,7 +142,7 @@ def figures(columns, vdd, log=""):
         raise BenchError("the run ends before the gain window does")
     source_wave = np.interp(grid, time, _column(columns, "v(rf_source)"))
     output_wave = np.interp(grid, time, _column(columns, "v(rfout)"))
-    # available power gain: the source's open-circuit swing over 2 is the matched input
+    # transducer gain: half the source's open-circuit swing is the available input
     gain = transient.tone_gain_db(grid, source_wave / 2, output_wave, TONE_HZ, start, GAIN_PERIODS)
 
     result = {
@@ -215,7 +216,10 @@ def code_sources(code, vdd):
 
 
 def twotone(folder, header, netlist, vdd, code, pin_dbm, name="twotone"):
-    """Two tones at 5.2 and 5.3 GHz into kayfold_analog at a fixed code; returns (time, rfout)."""
+    """Two tones at 5.2 and 5.3 GHz into kayfold_analog at a fixed code.
+
+    Returns the fixed-step time, v(rfout) and the aux current ratio I3/I2 at the operating point.
+    """
     folder = Path(folder)
     period = rf.common_period(TWOTONE_F1, TWOTONE_F2)
     deck = preamble(f"Kayfold two-tone at code {code}, {pin_dbm} dBm a tone", header, netlist)
