@@ -42,7 +42,7 @@ In the tracking study (`make study`, transistor two-tone sweeps over every code)
 | Run | Time | Source |
 |---|---|---|
 | One whole-circuit run (calibration and tone) at tt | 109 to 111 s of ngspice analysis time, on one thread | `signoff sim signoff/kayfold.toml whole --corner tt`, nominal and four seeds, 2026-12-23 |
-| CI, `.ci/run` in a clean clone, sign-off run included | 10 min 0 s wall, 70 min of CPU, on 8 cores | `time bash .ci/run` with an empty HOME, 2026-12-23 |
+| CI, `.ci/run` in a clean clone, sign-off run included | 9 min 22 s wall, 66 min of CPU, on 8 cores | `time bash .ci/run` with an empty HOME, 2026-12-23 |
 | Tracking study, 5 conditions of 32 two-tone runs | about 27 min wall on 8 cores shared with the sign-off run | `make study`, 2026-12-23 |
 
 ## Blocks
