@@ -1,4 +1,4 @@
-* aux_replica: aux device at 2:1 with cascode, R_rep and R_ref, switched by rep_en
+* aux_replica: aux device copy (four units, as many as the aux) with cascode, R_rep and R_ref, switched by rep_en
 * lrep sets the trip current, I_rep = Ithr * R_ref / R_rep (4 Ithr when lrep equals lref).
 * wfloor sets the replica drain level through the cascode bias.
 .subckt aux_replica vdac ithr rep_en vrep vthr vdd vss lrep=17.3u lref=10.6u wfloor=4.5u

@@ -25,7 +25,9 @@ def figures(corner):
     if not log.is_file():
         raise SystemExit(f"no study run at {corner}: {log} is missing")
     found = dict(re.findall(r"^(\w+) = (\S+)$", log.read_text(), re.M))
-    missing = [name for name, _ in COLUMNS if name not in found and not name.startswith("iip3_best_")]
+    # a best code at either end of the window has no neighbour on that side
+    optional = ("iip3_best_minus1_dbm", "iip3_best_plus1_dbm")
+    missing = [name for name, _ in COLUMNS if name not in found and name not in optional]
     if missing:
         raise SystemExit(f"{log} lacks {', '.join(missing)}")
     return found

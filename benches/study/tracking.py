@@ -27,8 +27,6 @@ def main():
     parked = calibrate(folder / "whole", header, netlist, vdd)
     workers = int(os.environ.get("STUDY_WORKERS", "2"))
     jobs = [(folder, header, netlist, vdd, code) for code in CODES]
-    for job in jobs:
-        (folder / f"code_{job[4]:02d}").mkdir(exist_ok=True)
     with ProcessPoolExecutor(workers) as pool:
         results = list(pool.map(sweep_one, jobs))
     iip3 = {code: value for code, value, _ in results}
