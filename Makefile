@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/kayfold.toml
 
-.PHONY: all whole tables rtl search pytest signoff test study clean
+.PHONY: all whole tables rtl search pytest signoff test study decompose clean
 
 all: whole
 
@@ -41,6 +41,10 @@ test: tables rtl pytest
 study: rtl
 	$(SIGNOFF) sim benches/study/study.toml study
 	$(PYTHON) benches/study/table.py
+
+decompose: rtl
+	$(SIGNOFF) sim -j 1 benches/decompose/decompose.toml decompose
+	$(PYTHON) benches/decompose/table.py
 
 clean:
 	rm -rf build

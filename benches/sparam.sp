@@ -47,10 +47,10 @@ foreach code 0 16 31
     alter ed0 gain = 1
   end
 
-  * branch currents from the coils: Ld carries I1 + I2, Ls I1, Lo I2 - I3
+  * branch currents from the coils: Ld carries I1 + I2 + I3, Ls I1, Lo I2
   op
-  let i2 = i(l.xdut.xld.l1) - i(l.xdut.xls.l1)
-  let i3 = i2 - i(l.xdut.xlo.l1)
+  let i2 = i(l.xdut.xlo.l1)
+  let i3 = i(l.xdut.xld.l1) - i(l.xdut.xls.l1) - i2
   let i3_ratio = i3 / i2
   let i2_ma = 1000 * i2
   echo "i2_ma_code{$code} = $&i2_ma"

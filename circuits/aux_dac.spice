@@ -2,10 +2,13 @@
 * Written by scripts/aux_dac_netlist.py; edit the script, not this file.
 * wdiode sets the window bottom (code 0 sits at the diode's Vgs at idac).
 * lseg sets the LSB (one rppd segment carries idac).
-.subckt aux_dac d4 d3 d2 d1 d0 idac vdac vdd vss wdiode=0.8u lseg=1.12u
+.subckt aux_dac d4 d3 d2 d1 d0 idac vdac vdd vss wdiode=1600u lseg=3.03u
 
 * bottom diode, same type and length as the aux so the window follows its threshold
-Xdiode t0 t0 vss vss sg13_lv_nmos w={wdiode} l=0.13u ng=1
+* At 7 uA in 5 um fingers, as the aux units have, the diode sits deep in weak
+* inversion and puts code 0 at about 5 uA of the 24-unit bank's current at tt. The aux's higher
+* drain voltage (DIBL) is part of that ratio.
+Xdiode t0 t0 vss vss sg13_lv_nmos w={wdiode} l=0.13u ng=320
 
 * string, segment k sits between taps k+1 and k
 Xseg31 idac t31 vss rppd w=2u l={lseg}
@@ -130,11 +133,11 @@ Xwire_vdac vdac vss cparasitic c=20f
 Xwire_idac idac vss cparasitic c=20f
 .ends aux_dac
 
-* The tap sits near 0.8 V, where the NMOS is nearly off at 1.08 V, so the PMOS carries the gate.
-* Its 4 um keep a full-scale step on the 50 kohm and 1 pF aux gate load within 450 ns at ss_cold.
+* The taps sit at 0.08 to 0.5 V over the corners, where the PMOS is nearly off, so the NMOS
+* carries the gate. Its 4 um settle a full-scale step on the aux gate within nine cycles at ss_cold.
 .subckt aux_dac_gate a b on onb vdd vss
-Xn a on b vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xp a onb b vdd sg13_lv_pmos w=4u l=0.13u ng=2
+Xn a on b vss sg13_lv_nmos w=4u l=0.13u ng=2
+Xp a onb b vdd sg13_lv_pmos w=1u l=0.13u ng=1
 .ends aux_dac_gate
 
 .subckt aux_dac_inv a y vdd vss

@@ -12,15 +12,18 @@ XMpu2 vb2 en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * pmos reference, 50 uA from iref
 XMp0 pref pref vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1
 XMp1 vb1 pref vdd vdd sg13_lv_pmos w=8.3u l=0.5u ng=1
-XMpdac idac pref vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+* idac is 7 uA so that the aux-type diode puts the window around the 24-unit bank's null
+XMpdac idac pref vdd vdd sg13_lv_pmos w=0.7u l=0.5u ng=1
 
 * vb1 diode: one 5 um finger of M1, trimmed for its higher drain voltage
 XMn1 vb1 vb1 vss vss sg13_lv_nmos w=6.3u l=0.13u ng=1
 
 * vb2 diode: one finger of M2, source resistor copies Ld's drop at 1/40
-* Mn2 sets I2 near 2.7 mA at tt, so that ss_cold still gets 1.9 mA through M2.
-XMn2 vb2 vb1 vss vss sg13_lv_nmos w=5u l=0.13u ng=1
-XRd vdd pd2 vss rppd w=1u l=2.6u
+* Mn2 sets I2 near 3.8 mA at tt. Each step of I2 from 2.7 mA made the native IM3 more
+* expansive and the aux's null deeper, for 0.6 mW a step.
+* Rd stays at 1/40 of the loss of a 1.18 nH Ld, and I2 above is set with it.
+XMn2 vb2 vb1 vss vss sg13_lv_nmos w=7u l=0.13u ng=1
+XRd vdd pd2 vss rppd w=1u l=1.05u
 XMp2 vb2 vb2 pd2 vdd sg13_lv_pmos w=5u l=0.13u ng=1
 
 * replica reference sink

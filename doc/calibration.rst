@@ -39,13 +39,23 @@ rises. That is 65 cycles, 3.25 us from the first clock edge after en.
 Trip point
 ----------
 
-The replica is four aux units, the same count as the aux itself, so at the
-trip point the replica carries the aux's best current. The trip current is
-ithr times R_ref over R_rep. Both resistors are rppd strips of one width, so
-the ratio holds over the rppd corners, and the replica strip length (lrep in
-aux_replica) moves the trip point. It is set so that the trip falls half an
-LSB above the best code's current at tt, which makes the SAR round to the
-nearest code.
+The replica is twelve aux units, the same count and unit as the aux bank, so
+that at the trip point the replica carries the aux's current. The trip
+current is ithr times R_ref over R_rep. Both resistors are rppd strips of one
+width, so the ratio holds over the rppd corners, and the replica strip length
+(lrep in aux_replica) moves the trip point. R_rep is two 146 um strips in
+series because the weak-inversion trip is only about 8 uA of replica current.
+
+The trip is set for now so that the SAR parks near code 10 at tt, the middle
+of the lower half of the window, where the aux carries about 15 uA (trip
+bench, ``signoff sim benches/blocks/trip.toml trip --corner tt --schematic``,
+2026-12-24: trip code 10, ithr 112 uA). It is not yet tied to the best code.
+The replica's drain sits at 0.55 V under its cascode while the aux's drain is
+x at 1.175 V, and in weak inversion at 0.13 um that difference alone makes
+the replica carry about half the aux's current at the same gate voltage
+(13.7 against 25.2 uA at code 16 in the same run). Moving the replica's drain
+to x's level, the reference's temperature law and the half-LSB offset are the
+next work on the calibration.
 
 Tracking study
 --------------
@@ -56,10 +66,11 @@ kayfold_analog, with the code held by the bench, gets two tones of -30 dBm at
 5.2 and 5.3 GHz at every one of the 32 codes, and the code with the best IIP3
 (worse sideband) is the best code. The conditions are tt at 1.2 V and -40,
 27 and 125 C, and ss and ff at 1.2 V and 27 C with the passives of their
-locked corners. All figures are from the schematic, made by ``make study``
+locked corners. All figures are from the schematic of the first cut (four
+aux units on y, default device model), made by ``make study``
 (``signoff sim benches/study/study.toml study`` and
-``python3 benches/study/table.py``) on 2026-12-23, with the circuits of this
-commit.
+``python3 benches/study/table.py``) on 2026-12-23, with the circuits of commit
+7465710.
 
 ========= ========= ================== =========== =========== ============= ====== =========== ============= =======
 Condition Best code IIP3 at best (dBm) at best - 1 at best + 1 I3/I2 at best Maxima Parked code Parked - best I2 (mA)
@@ -98,4 +109,9 @@ find. Once the aux drive is reworked so that its cubic term can cancel the
 branch's, the best bias becomes a true cancellation point, with a different
 temperature behaviour, and the study must be run again before the law is
 chosen. Until then the threshold is the flat ithr mirror, and the cal_code
-rows stay pending (they also need the model).
+rows stay pending.
+
+The aux has since been rebuilt as a weak-inversion bank on x (see the note on
+IM3 cancellation), so the table above describes the first cut only. The study
+is to be repeated on the new core, with the model's sweep, before the law is
+chosen.

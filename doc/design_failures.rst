@@ -82,6 +82,14 @@ Parked code after moving the DAC window
   parked on code 30 at tt (``signoff sim signoff/kayfold.toml iip3 --corner
   tt``). The trip point is retuned from the tracking study.
 
+DAC tree switches in the weak-inversion window
+  Moving the window down to the weak-inversion aux (taps at 0.08 to 0.5 V over
+  the corners) left the tree's 4 um PMOS with no gate drive, and a full-scale
+  step on the new aux gate (rhigh, Cc and twelve 10 um units) took 805 ns at
+  ss_cold against the 450 ns of nine cycles (``signoff sim
+  benches/blocks/cal.toml cal_settle --corner ss_cold``). The NMOS now carries
+  the gate at 4 um and the PMOS is 1 um, which settles in 365 ns.
+
 Logic and benches
 -----------------
 
@@ -96,7 +104,9 @@ Two-tone step too coarse
   true third-order product, which points at a numerical floor. A comparison at
   code 16 gave -3.02 dBm with a 1 ps step, the same to 0.001 dB with 2.5 ps
   and gear integration (36 s against 84 s), and 0.2 dB less with 5 ps. The
-  benches now use 2.5 ps and 6 ns of settling.
+  benches then used 2.5 ps and 6 ns of settling. Later runs showed 2.5 ps off
+  by up to 2.4 dB wherever the IM3 is a small leftover of terms that partly
+  cancel, which is where the aux works, so the two-tone step is now 1 ps.
 
 Duplicate transient runs
   With ``.meas`` cards in the netlist and ``tran`` in ``.control``, ngspice ran

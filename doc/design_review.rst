@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who saw only the
 requirements and the plan. Each finding below is a failing case worked
 through by hand, with the fix that the plan took and the run that covers it.
-The second table holds cases found later, by reading the plan again (C1 and
-C2) or in simulation (C3), with what was run for each.
+After the first whole-circuit cut the plan was revised and read again (R14 to
+R24, second table). The last table holds cases found later, by reading the
+plan again (C1 and C2) or in simulation (C3 and C4), with what was run for
+each.
 
 Findings on the plan
 --------------------
@@ -36,8 +38,9 @@ Findings on the plan
        the current (about 0.11), and the two IM3 sidebands see different
        tank detuning.
      - serious
-     - The aux is gate-driven from x through Cc and sums its drain current
-       into y with its source on vss. Both sidebands are measured.
+     - The aux is gate-driven from x through Cc with its source on vss. Its
+       drain first summed into y and now sums into x (R14). Both sidebands
+       are measured.
      - iip3 bench (worse sideband), met at every corner in the sign-off run
        of 2026-12-23, worst -5.95 dBm at ff_hot
    * - R3
@@ -76,8 +79,9 @@ Findings on the plan
        judges a broken bias.
      - serious
      - At most 4 mV a code, a 120 mV window, I3(31) below I2/2 at ff_cold.
-     - sparam prints i3_ratio_code31 at every corner: 0.11 to 0.24 in the
-       sign-off run of 2026-12-23, 0.157 at ff_cold
+     - sparam prints i3_ratio_code31 at every corner: 0.010 to 0.058 with
+       the weak-inversion bank (``signoff sim signoff/kayfold.toml sparam``,
+       2026-12-24), 0.024 at ff_cold
    * - R8
      - g33 has a peak, so two codes can both cancel at -40 C and the best
        code jumps by 16 to 25 codes with the seed.
@@ -115,8 +119,77 @@ Findings on the plan
      - moderate
      - DAC settling after a code step is simulated with the aux load at
        ss_cold and kept within the 9 settle cycles.
-     - DAC settling bench (cal_settle): 444 ns at ss_cold against the 450 ns
-       of nine cycles, with a 50 kohm and 1 pF load
+     - DAC settling bench (cal_settle): 401 ns at ss_cold against the 450 ns
+       of nine cycles, with the present aux gate network (12 squares of
+       rhigh, Rs, 0.87 pF and 24 units) as the load
+
+Findings on the revised plan
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R14
+     - The first cut's aux cannot cancel. Its native IM3 is compressive, so an aux of 4 to 48 units on y or x only trades gain, never more than 0.1 dB of OIP3.
+     - serious
+     - 2f trap on x, lower-ratio output match and a weak-inversion bank of 24 units on x, with a series rppd (Rs) that sets the phase of the aux's IM3.
+     - ``make decompose`` and the depth in the iip3 bench (aux_depth row and goal at tt), both in the note on IM3 cancellation
+   * - R15
+     - A 2.5 ps two-tone step errs by up to 2.4 dB where IM3 terms cancel.
+     - serious
+     - The two-tone step is 1 ps (TWOTONE_STEP in kayfold/wholecircuit.py).
+     - Step check at the parked code, 1 ps against 0.5 ps, in the note on IM3 cancellation
+   * - R16
+     - A target between the aux's two nulls is the worst point, and the window would hold two IIP3 maxima.
+     - serious
+     - The window holds the weak-inversion null only. At tt its top is at 0.31 V (about 70 uA), where the bank's IM3 still grows with bias. The reference's temperature law is left to the calibration work.
+     - The model bench prints iip3_maxima, and the transistor sweep over 32 codes at tt is in the note on IM3 cancellation. The other corners come with cal_code, pending
+   * - R17
+     - The replica's drain sits far below the aux's, worth several LSB through DIBL.
+     - serious
+     - Not fixed yet. The replica's drain is at 0.59 V against x at 1.18 V at tt, and it carries about 0.6 times the aux's current at the same gate voltage. Planned with the calibration's closure over corners and mismatch.
+     - Trip bench (``signoff sim benches/blocks/trip.toml trip --corner tt --schematic``) prints both drains. cal_code and cal_code_mismatch, pending
+   * - R18
+     - An aux of 1.5 to 3.4 um2 alone uses the whole code budget in mismatch.
+     - serious
+     - The bank is 24 units of 10 um at 0.13 um, 31 um2, and the replica is the same 24 units. Their interleaving is for the layout.
+     - cal_code_mismatch, pending, and the trip bench at 8 seeds planned with the calibration's closure
+   * - R19
+     - A third-order model misses the aux's exponential at -30 dBm by 2 to 3 codes.
+     - serious
+     - The model evaluates the aux on its measured I(vg) law over the whole test-level swing, and prints the Bessel-product form beside it. The exponential overstated the IM3 by about 2x at the top of the window.
+     - model_agreement (model bench at tt) and tests/test_model.py
+   * - R20
+     - The 2f trap detunes by 10% of Ct at the wcs and bcs corners, and the 2f term returns as quadrature.
+     - serious
+     - A trap of lower characteristic impedance (0.8 nH, 0.28 pF, 53 ohm) at 10.6 GHz with a 7 ohm rppd. Its phase at 10.5 GHz is -8, +18 and -39 degrees at typical, wcs and bcs (hand calculation), so bcs misses the plan's 33 degrees. The depth falls at the passive corners (see the note on IM3 cancellation).
+     - ``make decompose`` at tt, tt_wcs and tt_bcs. The 3 dB corner budget stays with the calibration's closure
+   * - R21
+     - The kit's default MOS model hides the aux's transit delay at 5.2 GHz.
+     - serious
+     - M1, M2 and the aux use rfmode = 1 in the schematic and in the model's fits. An aux unit showed only -2.3 degrees of gm phase at 5.2 GHz on the RF model, so the quadrature comes from the network, not the aux's delay. What extraction does to rfmode is for the layout.
+     - Every bench runs the RF model. The decomposition runs with M1 or M2 on rfmode = 0 are in the note on IM3 cancellation
+   * - R22
+     - The DAC step grows to 4.4 mV, 18% of aux current, at ss and -40 C.
+     - moderate
+     - idac is 7 uA into a 1600 um aux-type diode and 3.03 um rppd segments. The LSB is 2.99 mV at tt and 2.70 to 3.30 mV at the other corners, at most about 11% of aux current a code (ss_cold, n Ut about 29 mV). It is below the plan's 3.6 mV at tt because a wider window (3.41 mV) put S21 at code 31 at ss_cold below the limit (C4).
+     - cal_dac in benches/blocks/cal.toml at the five corners, and cal_settle (401 ns at ss_cold against 450 ns)
+   * - R23
+     - A low y needs a ybias generator that is huge, drifting or a feedback amplifier.
+     - moderate
+     - y stays on the M4 diode at about 0.5 V. The match ratio, not y's level, sets the output side's IM3.
+     - ``make decompose`` (output side alone) and attempts 6 to 8 in the note on IM3 cancellation
+   * - R24
+     - The first cut's RF devices use the low-frequency model. On the RF model with one instance per device, S21 falls below the limit.
+     - serious
+     - M1, M2 and the aux are repeated RF-model instances, one for each gate feed (10, 10 and 24), and the core was retuned on that model.
+     - sparam, noise, iip3 and whole at the five corners on the RF model. The layout's instance count against the schematic's in LVS is for the layout
 
 Later cases
 -----------
@@ -164,7 +237,26 @@ Later cases
        fundamental. The best code is then the aux's g3 zero crossing, and
        IIP3 moves by 0.3 to 2.3 dB over the whole window.
      - serious
-     - Not fixed in this cut. It needs a change of the aux drive or size,
-       which changes the architecture and gets its own review. IIP3 still
-       meets -7 dBm at every corner without real cancellation.
-     - core_iip3 block bench over vaux; ``make study``
+     - Closed by the revised plan (R14 to R24). The aux is now a bank of 24
+       weak-inversion units on x with a series rppd on its gate, behind a 2f
+       trap and a lower-ratio match, on the RF device model. At tt the whole
+       circuit parks on code 26, where the worse sideband's OIP3 is
+       23.68 dBm against 15.96 dBm with the aux's gate at 0 V (7.72 dB of
+       depth) for 0.22 dB of gain, and IIP3 is +11.96 dBm.
+     - iip3 bench at tt (``signoff sim signoff/kayfold.toml iip3 --corner
+       tt``, 2026-12-24), the aux_depth row and goal, ``make decompose`` and
+       the transistor sweep in the note on IM3 cancellation
+   * - C4
+     - The trap and the lower-ratio match that the cancellation needs cost
+       about 1.5 dB of gain against a core tuned for gain alone. On the
+       schematic S21 keeps 0.16 dB of margin at ss_cold (code 31, where the
+       bank draws 5.8% of I2) and 0.22 dB at ss_hot (code 31), against the
+       plan's 11.5 dB, and extraction will take more.
+     - serious
+     - Not fixed yet. A higher output ratio (Co 14 um) gave 0.6 dB but cut
+       the depth to 1.8 dB, and 20% more I1 turned the native IM3
+       compressive. Left for the layout work, where the gain must be won back
+       without raising y's swing, for example with a bias that rises with
+       temperature for ss_hot and a DAC step that follows n Ut for ss_cold.
+     - sparam at the five corners (S21 at codes 0, 16 and 31), listed in
+       the note on IM3 cancellation

@@ -157,12 +157,14 @@ def common_period(f1, f2):
     return 1.0 / math.gcd(int(a), int(b))
 
 
-def tone_amplitudes(time, signal, f1, f2):
-    """Amplitudes at f1, f2, 2f1-f2 and 2f2-f1 over the record's last common period."""
+def tone_phasors(time, signal, f1, f2):
+    """Complex amplitudes at f1, f2, 2f1-f2 and 2f2-f1 over the record's last common period."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if time.shape != signal.shape or time.ndim != 1:
         raise MeasureError("time and signal differ in shape")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasureError("time or signal holds a NaN or an infinity")
     period = common_period(f1, f2)
     step = np.diff(time)
     if len(step) == 0 or np.any(step <= 0):
@@ -178,11 +180,50 @@ def tone_amplitudes(time, signal, f1, f2):
         raise MeasureError("step is not fixed over the window")
 
     samples = signal[-count:]
-    t = time[-count:] - time[-count]
+    t = time[-count:]
     result = {}
     for name, f in (("f1", f1), ("f2", f2), ("low", 2 * f1 - f2), ("high", 2 * f2 - f1)):
-        result[name] = 2 * abs(np.sum(samples * np.exp(-2j * np.pi * f * t))) / count
+        result[name] = complex(2 * np.sum(samples * np.exp(-2j * np.pi * f * t)) / count)
     return result
+
+
+def tone_amplitudes(time, signal, f1, f2):
+    """Amplitudes at f1, f2, 2f1-f2 and 2f2-f1 over the record's last common period."""
+    return {name: abs(value) for name, value in tone_phasors(time, signal, f1, f2).items()}
+
+
+def im3_coefficients(time, signal, f1, f2):
+    """Each sideband's IM3 over the output tones cubed, in V^-2.
+
+    c_low = V(2f1-f2) / (V(f1)^2 V(f2)*), and c_high likewise with the tones swapped.
+    The ratio does not depend on where the window starts. For y = a1 x + a3 x^3 it is
+    3 a3 / (4 a1^3): a positive real part is expansive, a negative one compressive.
+    """
+    phasor = tone_phasors(time, signal, f1, f2)
+    for name, value in phasor.items():
+        if value == 0:
+            raise MeasureError(f"no {name} component")
+    return {
+        "c_low": phasor["low"] / (phasor["f1"] ** 2 * phasor["f2"].conjugate()),
+        "c_high": phasor["high"] / (phasor["f2"] ** 2 * phasor["f1"].conjugate()),
+    }
+
+
+def oip3_dbm(time, signal, f1, f2, load_ohm=50.0):
+    """OIP3 of each IM3 sideband at the output, against its neighbouring tone, and the worse one."""
+    if not load_ohm > 0:
+        raise MeasureError("the load must be positive")
+    amplitude = tone_amplitudes(time, signal, f1, f2)
+    for name, value in amplitude.items():
+        if value <= 0:
+            raise MeasureError(f"no {name} component")
+
+    def side(tone, im3):
+        tone_dbm = 10 * math.log10(amplitude[tone] ** 2 / (2 * load_ohm) / 1e-3)
+        return tone_dbm + 10 * math.log10(amplitude[tone] / amplitude[im3])
+
+    low, high = side("f1", "low"), side("f2", "high")
+    return {"oip3_dbm": min(low, high), "oip3_low_dbm": low, "oip3_high_dbm": high}
 
 
 def iip3_dbm(time, signal, f1, f2, pin_dbm):

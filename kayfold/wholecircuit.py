@@ -45,10 +45,23 @@ def environment():
             os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
 
 
-def preamble(title, header, netlist):
+def preamble(title, header, netlist, tops=None):
     lines = [title, f".include {header}", f".include {netlist}"]
-    lines += [f".include {ROOT / top}" for top in TOPS]
+    lines += [f".include {top}" for top in (tops or [ROOT / top for top in TOPS])]
     return "\n".join(lines) + "\n"
+
+
+AUX_CORE_LINE = "Xcore g s1 x y ybias rfout t vb1 vb2 vdac vdd vss lna_core"
+
+
+def aux_gate_grounded(folder):
+    """A copy of kayfold_analog whose aux gate bias is vss instead of vdac, for the reference run."""
+    text = (ROOT / TOPS[0]).read_text()
+    if text.count(AUX_CORE_LINE) != 1:
+        raise BenchError(f"{TOPS[0]} has no single line '{AUX_CORE_LINE}'")
+    path = Path(folder) / "kayfold_analog_aux_off.spice"
+    path.write_text(text.replace(AUX_CORE_LINE, AUX_CORE_LINE.replace(" vdac ", " vss ")))
+    return path
 
 
 def build_logic(folder):
@@ -88,11 +101,11 @@ Xdut rfin rfout iref en clk done code4 code3 code2 code1 code0 vdd 0 kayfold
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(en) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(rfin) v(rf_source) v(rfout) i(vdd) v(vdd) i(l.xdut.xanalog.xld.l1) i(l.xdut.xanalog.xls.l1)
+save v(en) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(rfin) v(rf_source) v(rfout) i(vdd) v(vdd) i(l.xdut.xanalog.xld.l1) i(l.xdut.xanalog.xls.l1) i(l.xdut.xanalog.xlo.l1)
 tran 20p {stop} 0 1n
 set wr_vecnames
 set wr_singlescale
-wrdata whole.txt v(en) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(rf_source) v(rfout) i(vdd) v(vdd) i(l.xdut.xanalog.xld.l1) i(l.xdut.xanalog.xls.l1)
+wrdata whole.txt v(en) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(rf_source) v(rfout) i(vdd) v(vdd) i(l.xdut.xanalog.xld.l1) i(l.xdut.xanalog.xls.l1) i(l.xdut.xanalog.xlo.l1)
 rusage
 .endc
 .end
@@ -130,9 +143,11 @@ def figures(columns, vdd, log=""):
     code = transient.read_code(time, nodes, POWER_WINDOW[1], vdd)
 
     # power and branch currents, parked and before the tone
+    # Ld carries I1 + I2 + I_aux, Ls carries I1 and Lo carries I2 into the M4 diode.
     power = transient.average_power(time, _column(columns, "v(vdd)"), _column(columns, "i(vdd)"), *POWER_WINDOW)
     drain = transient.average(time, _column(columns, "i(l.xdut.xanalog.xld.l1)"), *POWER_WINDOW)
     source = transient.average(time, _column(columns, "i(l.xdut.xanalog.xls.l1)"), *POWER_WINDOW)
+    output = transient.average(time, _column(columns, "i(l.xdut.xanalog.xlo.l1)"), *POWER_WINDOW)
 
     # tone gain on a fixed grid, since ngspice steps are not uniform
     start = TONE_START + GAIN_SETTLE
@@ -150,7 +165,8 @@ def figures(columns, vdd, log=""):
         "code": float(code),
         "gain_db": gain,
         "power_mw": power * 1e3,
-        "i2_ma": (drain - source) * 1e3,
+        "i2_ma": output * 1e3,
+        "iaux_ua": (drain - source - output) * 1e6,
     }
     match = re.search(r"Total analysis time \(seconds\) = ([0-9.]+)", log)
     if match:
@@ -183,8 +199,8 @@ Xdut rfin rfout iref en d4 d3 d2 d1 d0 cmp_clk rep_en cmp vdd 0 vdd 0 kayfold_an
 set num_threads=1
 option method=gear reltol=1e-4
 op
-let i2 = i(l.xdut.xld.l1) - i(l.xdut.xls.l1)
-let i3 = i2 - i(l.xdut.xlo.l1)
+let i2 = i(l.xdut.xlo.l1)
+let i3 = i(l.xdut.xld.l1) - i(l.xdut.xls.l1) - i2
 let i3_ratio = i3 / i2
 echo "i3_ratio = $&i3_ratio"
 destroy all
@@ -201,7 +217,7 @@ wrdata {name}.txt v(rfout)
 TWOTONE_F1 = 5.2e9
 TWOTONE_F2 = 5.3e9
 TWOTONE_SETTLE = 6e-9
-TWOTONE_STEP = 2.5e-12
+TWOTONE_STEP = 1e-12
 
 
 def code_sources(code, vdd):
@@ -215,17 +231,22 @@ def code_sources(code, vdd):
     return "\n".join(lines)
 
 
-def twotone(folder, header, netlist, vdd, code, pin_dbm, name="twotone"):
+def twotone(folder, header, netlist, vdd, code, pin_dbm, name="twotone", aux_off=False, step=TWOTONE_STEP):
     """Two tones at 5.2 and 5.3 GHz into kayfold_analog at a fixed code.
 
+    With aux_off the aux's gate is held at 0 V instead of the DAC's tap.
     Returns the fixed-step time, v(rfout) and the aux current ratio I3/I2 at the operating point.
     """
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     period = rf.common_period(TWOTONE_F1, TWOTONE_F2)
-    deck = preamble(f"Kayfold two-tone at code {code}, {pin_dbm} dBm a tone", header, netlist)
+    tops = None
+    if aux_off:
+        tops = [aux_gate_grounded(folder), ROOT / TOPS[1]]
+    deck = preamble(f"Kayfold two-tone at code {code}, {pin_dbm} dBm a tone", header, netlist, tops)
     deck += TWOTONE.format(
         vdd=vdd, code_sources=code_sources(code, vdd), amplitude=tone_volts(pin_dbm),
-        f1=TWOTONE_F1, f2=TWOTONE_F2, source_ohm=SOURCE_OHM, step=TWOTONE_STEP,
+        f1=TWOTONE_F1, f2=TWOTONE_F2, source_ohm=SOURCE_OHM, step=step,
         stop=TWOTONE_SETTLE + period, name=name,
     )
     log = run(deck, folder, name)
@@ -236,14 +257,34 @@ def twotone(folder, header, netlist, vdd, code, pin_dbm, name="twotone"):
     return time, signal, float(match.group(1))
 
 
+def twotone_figures(time, signal, pin_dbm, prefix=""):
+    """IIP3, OIP3 and c of each sideband and the gain, from one two-tone record."""
+    result = rf.iip3_dbm(time, signal, TWOTONE_F1, TWOTONE_F2, pin_dbm)
+    result |= rf.oip3_dbm(time, signal, TWOTONE_F1, TWOTONE_F2, SOURCE_OHM)
+    result["gain_db"] = result["oip3_low_dbm"] - result["iip3_low_dbm"]
+    for side, value in rf.im3_coefficients(time, signal, TWOTONE_F1, TWOTONE_F2).items():
+        result[f"{side}_re"] = value.real
+        result[f"{side}_im"] = value.imag
+    return {prefix + name: value for name, value in result.items()}
+
+
 def iip3_at(folder, header, netlist, vdd, code, levels=(-35.0, -30.0)):
-    """IIP3 (worse sideband) at the upper level and the IM3 slope between the two."""
+    """Two-tone figures at the code, the IM3 slope, and the depth against the aux's gate at 0 V.
+
+    depth_db is the worse sideband's OIP3 at the code over the worse sideband's OIP3
+    with the aux's gate at 0 V, both at the upper level.
+    """
     records = []
     for level in levels:
         time, signal, ratio = twotone(folder, header, netlist, vdd, code, level,
                                       name=f"twotone_{code}_{abs(level):g}")
         records.append((time, signal, TWOTONE_F1, TWOTONE_F2, level))
-    result = rf.iip3_dbm(*records[-1][:2], TWOTONE_F1, TWOTONE_F2, levels[-1])
+    result = twotone_figures(*records[-1][:2], levels[-1])
     result["im3_slope"] = rf.im3_slope(records[0], records[-1])
     result["i3_ratio"] = ratio
+
+    time, signal, _ = twotone(folder, header, netlist, vdd, code, levels[-1],
+                              name=f"twotone_aux_off_{abs(levels[-1]):g}", aux_off=True)
+    result |= twotone_figures(time, signal, levels[-1], prefix="aux_off_")
+    result["depth_db"] = result["oip3_dbm"] - result["aux_off_oip3_dbm"]
     return result

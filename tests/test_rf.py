@@ -151,6 +151,59 @@ def test_im3_slope_of_a_cubic():
     assert slope == pytest.approx(3.0, abs=0.01)
 
 
+@pytest.mark.parametrize("a3", [20.0, -20.0])
+def test_im3_coefficient_of_a_cubic(a3):
+    level, a1 = 0.02, 5.0
+    time, out = two_tone(level=level, a1=a1, a3=a3)
+    coefficient = rf.im3_coefficients(time, out, 5.2e9, 5.3e9)
+    tone = a1 * level + 9 / 4 * a3 * level ** 3
+    expected = 3 / 4 * a3 * level ** 3 / tone ** 3
+    for side in ("c_low", "c_high"):
+        assert coefficient[side].real == pytest.approx(expected, rel=1e-3)
+        assert abs(coefficient[side].imag) < 1e-4 * abs(expected)
+
+
+def test_im3_coefficient_keeps_each_sideband_and_its_phase():
+    time = np.arange(3201) / 200e9 + 0.37e-9
+    tone = lambda f, a, phase=0.0: a * np.cos(2 * np.pi * f * time + phase)
+    out = tone(5.2e9, 1.0) + tone(5.3e9, 1.0) + tone(5.1e9, 0.01, 0.5) + tone(5.4e9, 0.03, -0.5)
+    coefficient = rf.im3_coefficients(time, out, 5.2e9, 5.3e9)
+    assert coefficient["c_low"] == pytest.approx(0.01 * np.exp(0.5j), abs=1e-6)
+    assert coefficient["c_high"] == pytest.approx(0.03 * np.exp(-0.5j), abs=1e-6)
+
+
+def test_im3_coefficient_does_not_depend_on_the_window_start():
+    time, out = two_tone(a3=20.0)
+    shifted = rf.im3_coefficients(time[:-37], out[37:], 5.2e9, 5.3e9)
+    plain = rf.im3_coefficients(time, out, 5.2e9, 5.3e9)
+    assert shifted["c_low"] == pytest.approx(plain["c_low"], rel=1e-6)
+
+
+@pytest.mark.parametrize("louder", ["low", "high"])
+def test_oip3_of_each_sideband(louder):
+    time = np.arange(3201) / 200e9
+    tone = lambda f, a: a * np.cos(2 * np.pi * f * time)
+    low, high = (1e-3, 1e-4) if louder == "low" else (1e-4, 1e-3)
+    out = tone(5.2e9, 0.1) + tone(5.3e9, 0.2) + tone(5.1e9, low) + tone(5.4e9, high)
+    result = rf.oip3_dbm(time, out, 5.2e9, 5.3e9)
+    expected = {"low": dbm(0.1) + 10 * math.log10(0.1 / low), "high": dbm(0.2) + 10 * math.log10(0.2 / high)}
+    assert result["oip3_low_dbm"] == pytest.approx(expected["low"], abs=1e-3)
+    assert result["oip3_high_dbm"] == pytest.approx(expected["high"], abs=1e-3)
+    assert result["oip3_dbm"] == pytest.approx(min(expected.values()), abs=1e-3)
+
+
+def test_garbled_two_tone_raises():
+    time, out = two_tone()
+    out = out.copy()
+    out[-10] = np.nan
+    with pytest.raises(rf.MeasureError):
+        rf.im3_coefficients(time, out, 5.2e9, 5.3e9)
+    with pytest.raises(rf.MeasureError):
+        rf.oip3_dbm(time, out, 5.2e9, 5.3e9)
+    with pytest.raises(rf.MeasureError):
+        rf.oip3_dbm(*two_tone(), 5.2e9, 5.3e9, load_ohm=0)
+
+
 def test_step_must_divide_the_period():
     time = np.arange(2000) * 7.3e-12
     with pytest.raises(rf.MeasureError):

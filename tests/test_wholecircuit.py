@@ -6,7 +6,7 @@ from kayfold import transient, wholecircuit
 VDD = 1.2
 
 
-def record(code=21, gain_db=12.0, en_at=0.5e-6, done_at=3.75e-6, supply_ma=5.0, ld_ma=4.5, ls_ma=2.5):
+def record(code=21, gain_db=12.0, en_at=0.5e-6, done_at=3.75e-6, supply_ma=5.0, ld_ma=5.02, ls_ma=2.5, lo_ma=2.5):
     slow = np.linspace(0, wholecircuit.TONE_START, 4001)[:-1]
     fast = np.arange(wholecircuit.TONE_START, wholecircuit.STOP, 1e-12)
     time = np.concatenate((slow, fast))
@@ -23,6 +23,7 @@ def record(code=21, gain_db=12.0, en_at=0.5e-6, done_at=3.75e-6, supply_ma=5.0, 
     columns["i(vdd)"] = np.full(time.size, -supply_ma * 1e-3)
     columns["i(l.xdut.xanalog.xld.l1)"] = np.full(time.size, ld_ma * 1e-3)
     columns["i(l.xdut.xanalog.xls.l1)"] = np.full(time.size, ls_ma * 1e-3)
+    columns["i(l.xdut.xanalog.xlo.l1)"] = np.full(time.size, lo_ma * 1e-3)
     return columns
 
 
@@ -32,7 +33,8 @@ def test_known_whole_run():
     assert result["code"] == 21
     assert result["gain_db"] == pytest.approx(12.0, abs=0.05)
     assert result["power_mw"] == pytest.approx(6.0, rel=1e-6)
-    assert result["i2_ma"] == pytest.approx(2.0, rel=1e-6)
+    assert result["i2_ma"] == pytest.approx(2.5, rel=1e-6)
+    assert result["iaux_ua"] == pytest.approx(20.0, rel=1e-6)
 
 
 def test_code_bits_are_read_msb_first():
@@ -40,8 +42,10 @@ def test_code_bits_are_read_msb_first():
     assert wholecircuit.figures(record(code=0b11000), VDD)["code"] == 24
 
 
-def test_branch_current_keeps_its_sign():
-    assert wholecircuit.figures(record(ld_ma=2.5, ls_ma=4.5), VDD)["i2_ma"] == pytest.approx(-2.0)
+def test_branch_currents_keep_their_sign():
+    result = wholecircuit.figures(record(ld_ma=4.99, ls_ma=2.0, lo_ma=3.0), VDD)
+    assert result["i2_ma"] == pytest.approx(3.0)
+    assert result["iaux_ua"] == pytest.approx(-10.0)
 
 
 def test_done_after_the_tone_fails():
@@ -66,3 +70,17 @@ def test_missing_vector_fails():
 def test_tone_levels():
     assert wholecircuit.tone_volts(-30) == pytest.approx(0.02, rel=1e-9)
     assert wholecircuit.tone_volts(-40) == pytest.approx(0.02 / np.sqrt(10), rel=1e-9)
+
+
+def test_aux_off_copy_grounds_only_the_aux_gate(tmp_path):
+    text = wholecircuit.aux_gate_grounded(tmp_path).read_text()
+    original = (wholecircuit.ROOT / wholecircuit.TOPS[0]).read_text()
+    assert wholecircuit.AUX_CORE_LINE not in text
+    assert text.count("vb1 vb2 vss vdd vss lna_core") == 1
+    assert len(text.splitlines()) == len(original.splitlines())
+
+
+def test_aux_off_copy_needs_the_core_line(tmp_path, monkeypatch):
+    monkeypatch.setattr(wholecircuit, "AUX_CORE_LINE", "Xcore with other ports")
+    with pytest.raises(wholecircuit.BenchError):
+        wholecircuit.aux_gate_grounded(tmp_path)

@@ -1,6 +1,6 @@
 aux_dac static transfer over the 32 codes
 Vsup vdd 0 {vdd}
-Idac vdd idac 20u
+Idac vdd idac 7u
 
 * code inputs, each a fraction of the supply set by alter
 Eb4 b4 0 vdd 0 0

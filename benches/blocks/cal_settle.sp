@@ -1,6 +1,6 @@
 aux_dac settling after full-scale code steps, with the aux gate and replica as load
 Vsup vdd 0 {vdd}
-Idac vdd idac 20u
+Idac vdd idac 7u
 Ithr ithr 0 125u
 
 * code 0 to 31 at 100 ns and back at 1100 ns
@@ -16,12 +16,35 @@ Ren en rep_en 100
 Xdac d4 d3 d2 d1 d0 idac vdac vdd 0 aux_dac
 Xrep vdac ithr rep_en vrep vthr vdd 0 aux_replica
 
-* aux gate: 50 kohm rhigh, 1 pF coupling capacitor to the fold node (at vdd here), two aux units
-Xraux vdac gaux 0 rhigh w=1u l=36u
-Xcc gaux vdd cap_cmim w=26u l=26u
-Vy y 0 0.45
-Xaux1 y gaux 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
-Xaux2 y gaux 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
+* aux gate as in lna_core: rhigh, Rs and Cc to the fold node (at vdd here), 24 aux units with their drains at x
+Xraux vdac gaux 0 rhigh w=0.5u l=6u
+Xrs ccg gaux 0 rppd w=2u l=0.7u
+Xcc ccg vdd cap_cmim w=24u l=24u
+Vx x 0 {vdd - 0.03}
+Xaux1 x gaux 0 0 sg13_lv_nmos w=10u l=0.13u ng=2
+Xaux2 x gaux 0 0 sg13_lv_nmos w=10u l=0.13u ng=2
+Xaux3 x gaux 0 0 sg13_lv_nmos w=10u l=0.13u ng=2
+Xaux4 x gaux 0 0 sg13_lv_nmos w=10u l=0.13u ng=2
+Xaux5 x gaux 0 0 sg13_lv_nmos w=10u l=0.13u ng=2
+Xaux6 x gaux 0 0 sg13_lv_nmos w=10u l=0.13u ng=2
+Xaux7 x gaux 0 0 sg13_lv_nmos w=10u l=0.13u ng=2
+Xaux8 x gaux 0 0 sg13_lv_nmos w=10u l=0.13u ng=2
+Xaux9 x gaux 0 0 sg13_lv_nmos w=10u l=0.13u ng=2
+Xaux10 x gaux 0 0 sg13_lv_nmos w=10u l=0.13u ng=2
+Xaux11 x gaux 0 0 sg13_lv_nmos w=10u l=0.13u ng=2
+Xaux12 x gaux 0 0 sg13_lv_nmos w=10u l=0.13u ng=2
+Xaux13 x gaux 0 0 sg13_lv_nmos w=10u l=0.13u ng=2
+Xaux14 x gaux 0 0 sg13_lv_nmos w=10u l=0.13u ng=2
+Xaux15 x gaux 0 0 sg13_lv_nmos w=10u l=0.13u ng=2
+Xaux16 x gaux 0 0 sg13_lv_nmos w=10u l=0.13u ng=2
+Xaux17 x gaux 0 0 sg13_lv_nmos w=10u l=0.13u ng=2
+Xaux18 x gaux 0 0 sg13_lv_nmos w=10u l=0.13u ng=2
+Xaux19 x gaux 0 0 sg13_lv_nmos w=10u l=0.13u ng=2
+Xaux20 x gaux 0 0 sg13_lv_nmos w=10u l=0.13u ng=2
+Xaux21 x gaux 0 0 sg13_lv_nmos w=10u l=0.13u ng=2
+Xaux22 x gaux 0 0 sg13_lv_nmos w=10u l=0.13u ng=2
+Xaux23 x gaux 0 0 sg13_lv_nmos w=10u l=0.13u ng=2
+Xaux24 x gaux 0 0 sg13_lv_nmos w=10u l=0.13u ng=2
 
 .options method=gear reltol=1e-4
 .control

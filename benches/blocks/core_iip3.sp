@@ -1,6 +1,6 @@
 lna core two-tone iip3 against vaux
 .param amp=0.02
-.param lg=3.8n ls=0.3n ld=2.35n lo=3.65n vaux_v=0.67
+.param lg=3.75n ls=0.34n ld=1.18n lo=2.5n lt=2.2975n vaux_v=0
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Iref iref 0 50u
@@ -17,8 +17,9 @@ XLg rfin g coil l={lg}
 XLs s1 0 coil l={ls}
 XLd vdd x coil l={ld}
 XLo y ybias coil l={lo}
+XLt t 0 coil l={lt}
 Xbias iref en vb1 vb2 ithr idac vdd 0 lna_bias
-Xdut g s1 x y ybias rfout vb1 vb2 vaux vdd 0 lna_core
+Xdut g s1 x y ybias rfout t vb1 vb2 vaux vdd 0 lna_core
 .control
 set num_threads=1
 set wr_singlescale
@@ -26,12 +27,12 @@ set wr_vecnames
 option reltol=1e-5
 
 * 6 ns to settle, then the last 10 ns common period on a 1 ps grid
-foreach millivolt 530 560 585 610 640 660 685 710 740 770 800 825 850
+foreach millivolt 0 220 240 260 280 300 320 340 360 380 400
   let volt = $millivolt / 1000
   alter vaux dc = $&volt
   op
-  let i3_ma = 1000 * (@n.xdut.xm3a.nsg13_lv_nmos[ids] + @n.xdut.xm3b.nsg13_lv_nmos[ids] + @n.xdut.xm3c.nsg13_lv_nmos[ids] + @n.xdut.xm3d.nsg13_lv_nmos[ids])
-  let i2_ma = 1000 * @n.xdut.xm2.nsg13_lv_pmos[ids]
+  let i2_ma = 1000 * i(l.xlo.l1)
+  let i3_ma = 1000 * (i(l.xld.l1) - i(l.xls.l1)) - i2_ma
   echo "tone_v{$millivolt}_i3_ma = $&i3_ma"
   echo "tone_v{$millivolt}_i2_ma = $&i2_ma"
   destroy all
@@ -41,8 +42,8 @@ foreach millivolt 530 560 585 610 640 660 685 710 740 770 800 825 850
   destroy all
 end
 
-* IM3 slope at the typical best vaux, -30 and -35 dBm
-alter vaux dc = 0.67
+* IM3 slope at 0.37 V, -30 and -35 dBm
+alter vaux dc = 0.37
 tran 1p 16n 0 1p
 linearize v(rfout)
 wrdata tone_best.txt v(rfout)

@@ -1,5 +1,5 @@
 lna core noise figure
-.param lg=3.8n ls=0.3n ld=2.35n lo=3.65n vaux_v=0.67
+.param lg=3.75n ls=0.34n ld=1.18n lo=2.5n lt=2.2975n vaux_v=0
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Iref iref 0 50u
@@ -19,8 +19,9 @@ XLg rfin g coil l={lg}
 XLs s1 0 coil l={ls}
 XLd vdd x coil l={ld}
 XLo y ybias coil l={lo}
+XLt t 0 coil l={lt}
 Xbias iref en vb1 vb2 ithr idac vdd 0 lna_bias
-Xdut g s1 x y ybias rfout vb1 vb2 vaux vdd 0 lna_core
+Xdut g s1 x y ybias rfout t vb1 vb2 vaux vdd 0 lna_core
 .control
 set num_threads=1
 set wr_singlescale

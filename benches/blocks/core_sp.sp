@@ -1,5 +1,5 @@
 lna core s-parameters
-.param lg=3.8n ls=0.3n ld=2.35n lo=3.65n vaux_v=0.67
+.param lg=3.75n ls=0.34n ld=1.18n lo=2.5n lt=2.2975n vaux_v=0
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Iref iref 0 50u
@@ -13,16 +13,19 @@ XLg rfin g coil l={lg}
 XLs s1 0 coil l={ls}
 XLd vdd x coil l={ld}
 XLo y ybias coil l={lo}
+XLt t 0 coil l={lt}
 Xbias iref en vb1 vb2 ithr idac vdd 0 lna_bias
-Xdut g s1 x y ybias rfout vb1 vb2 vaux vdd 0 lna_core
+Xdut g s1 x y ybias rfout t vb1 vb2 vaux vdd 0 lna_core
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* branch currents from the coils: Ls carries I1, Lo I2, Ld I1 + I2 + I3
 op
-let i1_ma = 1000 * @n.xdut.xm1.nsg13_lv_nmos[ids]
-let i2_ma = 1000 * @n.xdut.xm2.nsg13_lv_pmos[ids]
-let i3_ma = 1000 * (@n.xdut.xm3a.nsg13_lv_nmos[ids] + @n.xdut.xm3b.nsg13_lv_nmos[ids] + @n.xdut.xm3c.nsg13_lv_nmos[ids] + @n.xdut.xm3d.nsg13_lv_nmos[ids])
+let i1_ma = 1000 * i(l.xls.l1)
+let i2_ma = 1000 * i(l.xlo.l1)
+let i3_ma = 1000 * i(l.xld.l1) - i1_ma - i2_ma
 let i3_over_i2 = i3_ma / i2_ma
 let power_mw = -1000 * v(vdd) * i(vdd)
 let x_v = v(x)

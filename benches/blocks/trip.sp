@@ -44,12 +44,18 @@ while code < 32
   if code = 16
     let ithr_ua = 1e6 * @n.xdut.xbias.xmn3.nsg13_lv_nmos[ids]
     let vdac16 = v(xdut.vdac)
-    let irep_ua = 1e6 * (@n.xdut.xreplica.xrep1.nsg13_lv_nmos[ids] + @n.xdut.xreplica.xrep2.nsg13_lv_nmos[ids] + @n.xdut.xreplica.xrep3.nsg13_lv_nmos[ids] + @n.xdut.xreplica.xrep4.nsg13_lv_nmos[ids])
-    let i2_ua = 1e6 * @n.xdut.xcore.xm2.nsg13_lv_pmos[ids]
+    let irep_ua = 1e6 * (@n.xdut.xreplica.xrep1.nsg13_lv_nmos[ids] + @n.xdut.xreplica.xrep2.nsg13_lv_nmos[ids] + @n.xdut.xreplica.xrep3.nsg13_lv_nmos[ids] + @n.xdut.xreplica.xrep4.nsg13_lv_nmos[ids] + @n.xdut.xreplica.xrep5.nsg13_lv_nmos[ids] + @n.xdut.xreplica.xrep6.nsg13_lv_nmos[ids] + @n.xdut.xreplica.xrep7.nsg13_lv_nmos[ids] + @n.xdut.xreplica.xrep8.nsg13_lv_nmos[ids] + @n.xdut.xreplica.xrep9.nsg13_lv_nmos[ids] + @n.xdut.xreplica.xrep10.nsg13_lv_nmos[ids] + @n.xdut.xreplica.xrep11.nsg13_lv_nmos[ids] + @n.xdut.xreplica.xrep12.nsg13_lv_nmos[ids] + @n.xdut.xreplica.xrep13.nsg13_lv_nmos[ids] + @n.xdut.xreplica.xrep14.nsg13_lv_nmos[ids] + @n.xdut.xreplica.xrep15.nsg13_lv_nmos[ids] + @n.xdut.xreplica.xrep16.nsg13_lv_nmos[ids] + @n.xdut.xreplica.xrep17.nsg13_lv_nmos[ids] + @n.xdut.xreplica.xrep18.nsg13_lv_nmos[ids] + @n.xdut.xreplica.xrep19.nsg13_lv_nmos[ids] + @n.xdut.xreplica.xrep20.nsg13_lv_nmos[ids] + @n.xdut.xreplica.xrep21.nsg13_lv_nmos[ids] + @n.xdut.xreplica.xrep22.nsg13_lv_nmos[ids] + @n.xdut.xreplica.xrep23.nsg13_lv_nmos[ids] + @n.xdut.xreplica.xrep24.nsg13_lv_nmos[ids])
+    let iaux_ua = 1e6 * (i(l.xdut.xld.l1) - i(l.xdut.xls.l1) - i(l.xdut.xlo.l1))
+    let i2_ua = 1e6 * i(l.xdut.xlo.l1)
+    let vrd = v(xdut.xreplica.nrd)
+    let vx = v(xdut.x)
     echo "ithr_ua = $&ithr_ua"
     echo "irep16_ua = $&irep_ua"
     echo "vdac16 = $&vdac16"
     echo "i2_ua = $&i2_ua"
+    echo "iaux16_ua = $&iaux_ua"
+    echo "replica_drain_v = $&vrd"
+    echo "aux_drain_v = $&vx"
   end
   if above > 0
     let trip = code

@@ -9,8 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent.parent))
 
 from kayfold import rf  # noqa: E402
-from kayfold.wholecircuit import (TWOTONE_F1, TWOTONE_F2, calibrate, environment,  # noqa: E402
-                                  twotone)
+from kayfold.wholecircuit import calibrate, environment, twotone, twotone_figures  # noqa: E402
 
 LEVEL_DBM = -30.0
 CODES = range(32)
@@ -19,7 +18,7 @@ CODES = range(32)
 def sweep_one(job):
     folder, header, netlist, vdd, code = job
     time, signal, ratio = twotone(folder / f"code_{code:02d}", header, netlist, vdd, code, LEVEL_DBM)
-    return code, rf.iip3_dbm(time, signal, TWOTONE_F1, TWOTONE_F2, LEVEL_DBM)["iip3_dbm"], ratio
+    return code, twotone_figures(time, signal, LEVEL_DBM), ratio
 
 
 def main():
@@ -29,12 +28,15 @@ def main():
     jobs = [(folder, header, netlist, vdd, code) for code in CODES]
     with ProcessPoolExecutor(workers) as pool:
         results = list(pool.map(sweep_one, jobs))
-    iip3 = {code: value for code, value, _ in results}
+    iip3 = {code: value["iip3_dbm"] for code, value, _ in results}
+    table = {code: value for code, value, _ in results}
     ratio = {code: value for code, _, value in results}
     best = max(iip3, key=iip3.get)
 
     for code in CODES:
         print(f"iip3_code{code} = {iip3[code]:.3f}")
+        for name in ("oip3_dbm", "oip3_low_dbm", "oip3_high_dbm", "gain_db"):
+            print(f"{name.removesuffix('_dbm').removesuffix('_db')}_code{code} = {table[code][name]:.3f}")
     print(f"best_code = {best}")
     print(f"iip3_best_dbm = {iip3[best]:.3f}")
     for offset, name in ((-1, "minus1"), (1, "plus1")):

@@ -1,0 +1,264 @@
+#!/usr/bin/env python3
+"""Kayfold model bench: the model at every code against the transistor two-tone at the parked code."""
+
+import math
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from kayfold import model  # noqa: E402
+from kayfold.ngspice import SimulationError, run  # noqa: E402
+from kayfold.rf import MeasureError  # noqa: E402
+from kayfold.wholecircuit import SOURCE_OHM, BenchError, calibrate, environment, iip3_at  # noqa: E402
+
+TEMPLATE = ROOT / "benches" / "model" / "fit.sp"
+ANALOG = ROOT / "circuits" / "kayfold_analog.spice"
+CODES = range(32)
+RELTOL = 1e-4
+
+# M1 through iref (vb1, then its gate through Rb1), vdd_rf (its drain) and a current
+# into s1 (its source against the body), 10 mA a volt; M2 through vdd_rf (x against vb2)
+# and a current into y (its drain), 1 mA a volt; the aux's law past the window's ends
+# through a current into its gate, 1 uA a volt
+M1_SWEEP = "iref 20u 100u 5u vrf {low:.6g} {high:.6g} 0.015"
+M1_SPAN = 0.06
+M1_SHIFTS = [-3, -1.5, 0, 1.5, 3]
+M2_SWEEP = "vrf {low:.6g} {high:.6g} 0.01 vshift_y -2.4 4.8 0.4"
+M2_SPAN = 0.08
+AUX_SWEEP = "vshift_aux -4 4 0.1"
+
+# injections of the nonlinear currents, each in parallel with a device's channel
+INJECTIONS = {"m1": ("x", "s1"), "m2": ("x", "y"), "aux": ("x", "vss")}
+
+STATE = ["i(l.xdut.xls.l1)", "i(l.xdut.xlo.l1)", "i(l.xdut.xld.l1)", "v(vdd_rf)", "v(shift_y)", "v(shift_s1)",
+         "v(m1_gate)", "v(s1)", "v(x)", "v(xdut.vb2)", "v(xdut.y)",
+         "v(xdut.ybias)", "v(xdut.xcore.auxg)"]
+NODES = ["v(rfout)", "v(m1_gate)", "v(s1)", "v(x)", "v(xdut.vb2)",
+         "v(xdut.xcore.auxg)", "v(xdut.y)"]
+
+# nets brought out of the copies: the three shift controls, and M1's gate, source and drain for its unit
+EXPOSED = ["shift_y", "shift_s1", "shift_aux", "m1_gate", "s1", "x"]
+UNIT_OFFSETS = [0.01 * step for step in range(-4, 5)]
+
+# every frequency the model reads lies on this grid
+AC_GRID = "lin 106 0.1g 10.6g"
+AC_DC = "lin 1 1k 1k"
+
+
+class FitDeckError(RuntimeError):
+    pass
+
+
+def subcircuit(text, name, source):
+    """The records of one subcircuit, continuation lines joined: (head, body, tail)."""
+    records = []
+    for line in text.splitlines():
+        if line.startswith("+") and records:
+            records[-1] += " " + line[1:].strip()
+        else:
+            records.append(line)
+    heads = [index for index, line in enumerate(records) if line.lower().startswith(f".subckt {name} ")]
+    if len(heads) != 1:
+        raise FitDeckError(f"{source} holds {len(heads)} subcircuits {name}, not one")
+    ends = [index for index, line in enumerate(records) if index > heads[0] and line.lower().startswith(".ends")]
+    if not ends:
+        raise FitDeckError(f"{source}: subcircuit {name} has no .ends")
+    return records[heads[0]], records[heads[0] + 1:ends[0]], records[ends[0]]
+
+
+def probe_core(text):
+    """lna_core as lna_core_probed: M1's gate as a port, a probe from it to s1, a shift into the aux gate.
+
+    Returns the subcircuit text, the count of M1 instances and the first one's model and sizes.
+    The instances are found by name (XM1_*, XA*), so a netlist that renames them fails here.
+    """
+    head, body, tail = subcircuit(text, "lna_core", "the netlist")
+    units = [line.split() for line in body if re.match(r"^XM1_\w*\s", line, re.I)]
+    aux = {line.split()[2] for line in body if re.match(r"^XA\d+\s", line, re.I)}
+    if len(aux) != 1:
+        raise FitDeckError("lna_core's aux units XA* do not share one gate net")
+    if not units or any(unit[1:5] != units[0][1:5] for unit in units):
+        raise FitDeckError("lna_core has no XM1_* instances on one set of nets")
+    drain, gate, source = units[0][1:4]
+    if (drain, source) != ("x", "s1"):
+        raise FitDeckError(f"M1 runs from {drain} to {source}, not from x to s1")
+    words = head.split()
+    out = [" ".join([words[0], "lna_core_probed"] + words[2:] + ["probe_gate", gate, "shift_aux"])]
+    out += body
+    out.append(f"Gprobe_gate {gate} {source} probe_gate 0 1")
+    out.append(f"Gshift_aux vss {aux.pop()} shift_aux 0 {model.AUX_SHIFT_SIEMENS:g}")
+    out.append(tail)
+    return "\n".join(out) + "\n", len(units), " ".join(units[0][5:])
+
+
+def probe_copy(text):
+    """kayfold_analog with a zero-DC source beside each device and in series with each coil.
+
+    Returns the subcircuit text, its probe port names and the coil inductances by instance.
+    """
+    head, records, end = subcircuit(text, "kayfold_analog", ANALOG.name)
+
+    words = head.split()
+    ports = [word for word in words[2:] if "=" not in word]
+    parameters = dict(word.split("=", 1) for word in words[2:] if "=" in word)
+
+    body, coils = [], {}
+    for line in records:
+        core = re.match(r"^(X\w+\s.*\s)lna_core(\s.*)?$", line, re.I)
+        if core:
+            body.append(f"{core.group(1)}probe_gate m1_gate shift_aux lna_core_probed{core.group(2) or ''}")
+            continue
+        match = re.match(r"^(X\w+)\s+(\S+)\s+(\S+)\s+coil\s+l=(\S+)\s*$", line, re.I)
+        if not match:
+            body.append(line)
+            continue
+        name, first, second, value = match.groups()
+        key = name.lower()[1:]
+        value = value.strip("{}")
+        coils[key] = model.spice_number(parameters.get(value, value))
+        body.append(f"{name} {first} {key}_series coil l={match.group(4)}")
+        body.append(f"Eprobe_{key} {key}_series {second} probe_{key} 0 1")
+    if not coils:
+        raise FitDeckError(f"{ANALOG.name} has no coil instances")
+    nets = " ".join(body).split()
+    for device, (plus, minus) in INJECTIONS.items():
+        if plus not in nets or (minus not in nets and minus not in ports):
+            raise FitDeckError(f"kayfold_analog has no net {plus} or {minus} for the {device} probe")
+
+    if not any("lna_core_probed" in line for line in body):
+        raise FitDeckError("kayfold_analog has no lna_core instance")
+    probes = list(INJECTIONS) + ["gate"] + list(coils)
+    out = [" ".join(words[:2] + ports + [f"probe_{name}" for name in probes] + EXPOSED
+                    + [f"{key}={value}" for key, value in parameters.items()])]
+    out += body
+    out.append("* probe injections, in parallel with each device's channel")
+    for device, (plus, minus) in INJECTIONS.items():
+        out.append(f"Gprobe_{device} {plus} {minus} probe_{device} 0 1")
+    out.append(f"Gshift_y vss y shift_y 0 {model.Y_SHIFT_SIEMENS:g}")
+    out.append(f"Gshift_s1 vss s1 shift_s1 0 {model.S1_SHIFT_SIEMENS:g}")
+    out.append(end)
+    return "\n".join(out) + "\n", probes, coils
+
+
+def code_steps(code, vdd, probes, sweeps):
+    steps = [f"* code {code}"]
+    for bit in range(5):
+        steps.append(f"alter ed{bit} gain = {code >> bit & 1}")
+
+    # operating point as a one-point sweep, so that wrdata has a scale
+    steps.append("dc vidle 0 0 1")
+    steps.append(f"wrdata op_{code}.txt {' '.join(STATE)}")
+    steps.append("destroy all")
+
+    # device sweeps at the terminal the signal drives
+    if sweeps:
+        for index, shift in enumerate(M1_SHIFTS):
+            steps.append(f"alter vshift_s1 dc = {shift:g}")
+            steps.append("dc " + M1_SWEEP.format(low=vdd - M1_SPAN, high=vdd + M1_SPAN))
+            steps.append(f"wrdata m1_{code}_{index}.txt {' '.join(STATE)}")
+            steps.append("destroy all")
+        steps.append("alter vshift_s1 dc = 0")
+        steps.append("dc " + M2_SWEEP.format(low=vdd - M2_SPAN, high=vdd + M2_SPAN))
+        steps.append(f"wrdata m2_{code}.txt {' '.join(STATE)}")
+        steps.append("destroy all")
+
+        steps.append("dc " + AUX_SWEEP)
+        steps.append(f"wrdata aux_{code}.txt {' '.join(STATE)}")
+        steps.append("destroy all")
+
+        # M1's gate capacitance against vgs, on one unit at M1's operating point
+        steps.append("alter vunit_offset acmag = 1")
+        for index, offset in enumerate(UNIT_OFFSETS):
+            steps.append(f"alter vunit_offset dc = {offset:g}")
+            steps.append(f"ac lin 1 {model.F1:g} {model.F1:g}")
+            steps.append(f"wrdata unit_{index}.txt i(vunit_offset)")
+            steps.append("destroy all")
+        steps.append("alter vunit_offset dc = 0")
+        steps.append("alter vunit_offset acmag = 0")
+
+    # network transfers, one excitation at a time
+    for drive in ["source"] + probes:
+        source = "vsource" if drive == "source" else f"vprobe_{drive}"
+        steps.append(f"alter {source} acmag = 1")
+        steps.append(f"ac {AC_GRID}")
+        steps.append(f"wrdata ac_{code}_{drive}.txt {' '.join(NODES)}")
+        steps.append("destroy all")
+        if drive in model.DEVICES:
+            steps.append(f"ac {AC_DC}")
+            steps.append(f"wrdata dc_{code}_{drive}.txt {' '.join(NODES)}")
+            steps.append("destroy all")
+        steps.append(f"alter {source} acmag = 0")
+    return steps
+
+
+def fit_deck(header, netlist, vdd, codes=CODES):
+    core, units, unit = probe_core(Path(netlist).read_text())
+    analog, probes, coils = probe_copy(ANALOG.read_text())
+    steps = []
+    for code in codes:
+        steps += code_steps(code, vdd, probes, code == model.sweep_code(codes))
+    deck = TEMPLATE.read_text().format(
+        header=header, netlist=netlist, core=core, analog=analog, vdd=vdd, source_ohm=SOURCE_OHM, unit=unit,
+        drives="\n".join(f"Vprobe_{name} probe_{name} 0 dc 0 ac 0" for name in probes),
+        probe_ports=" ".join([f"probe_{name}" for name in probes] + EXPOSED),
+        reltol=RELTOL, steps="\n".join(steps),
+    )
+    return deck, {"coils": coils, "units": units, "offsets": UNIT_OFFSETS, "shifts": len(M1_SHIFTS)}
+
+
+def run_fit(folder, header, netlist, vdd, codes=CODES):
+    """Run the fit deck in folder and return the model's inputs read back from it."""
+    deck, circuit = fit_deck(header, netlist, vdd, codes)
+    run(deck, folder, "fit")
+    return model.read_fit(folder, codes, **circuit)
+
+
+def main():
+    started = time.time()
+    folder, header, netlist, vdd = environment()
+    if "SIGNOFF_TEMP" not in os.environ:
+        raise BenchError("not run by signoff: SIGNOFF_TEMP unset")
+    code = int(calibrate(folder, header, netlist, vdd)["code"])
+
+    fit = run_fit(folder / "fit", header, netlist, vdd)
+    figures = model.evaluate(fit, float(os.environ["SIGNOFF_TEMP"]))
+    transistor = iip3_at(folder, header, netlist, vdd, code)
+
+    parked = figures["codes"][code]
+    result = {
+        "code": code,
+        "model_iip3_dbm": parked["iip3_dbm"],
+        "best_code": figures["best_code"],
+        "iip3_maxima": figures["iip3_maxima"],
+        "iip3_error_db": abs(parked["iip3_dbm"] - transistor["iip3_dbm"]),
+        "transistor_iip3_dbm": transistor["iip3_dbm"],
+        "model_gain_db": parked["gain_db"],
+        "model_nf_db": parked["nf_db"],
+        "model_iip3_low_dbm": parked["iip3_low_dbm"],
+        "model_iip3_high_dbm": parked["iip3_high_dbm"],
+        "model_bessel_iip3_dbm": parked["iip3_bessel_dbm"],
+        "transistor_iip3_low_dbm": transistor["iip3_low_dbm"],
+        "transistor_iip3_high_dbm": transistor["iip3_high_dbm"],
+    }
+    for name, value in result.items():
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is {value}")
+        print(f"{name} = {value:.6g}")
+    for index, row in sorted(figures["codes"].items()):
+        print(f"# code {index}: vg {row['aux_gate_v']:.4f} V, aux {row['aux_current_ua']:.2f} uA, "
+              f"IIP3 {row['iip3_low_dbm']:.2f} / {row['iip3_high_dbm']:.2f} dBm "
+              f"(Bessel {row['iip3_bessel_dbm']:.2f}), gain {row['gain_db']:.2f} dB, NF {row['nf_db']:.2f} dB")
+    print(f"# run time {time.time() - started:.0f} s")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, FitDeckError, SimulationError, model.ModelError, MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,290 @@
+IM3 cancellation
+================
+
+Kayfold linearises its core with an auxiliary NMOS bank on the fold node x.
+The bank's gate is driven from x through Cc and biased from the DAC through
+rhigh, and its drains sum into x. Because x moves against the output current,
+the aux's linear term subtracts from the output and its cubic term adds with
+the opposite sign of its g3. In weak inversion g3 is positive and
+g3/g1 = 1/(6 (n Ut)^2), about 150 V^-2, so a few tens of microamperes give a
+cubic term large enough to cancel an expansive native IM3 while the linear
+term costs only a few tenths of a dB of gain. The aux therefore cancels only
+an expansive native IM3, and the core is built to have one: a 2f trap keeps
+the second-order interaction through x small, and a lower-ratio output match
+keeps the swing at y, and with it the output side's compressive IM3, small.
+
+We judge the aux by the output-referred intercept of the worse IM3 sideband
+at its best code against the same core with the aux's gate at 0 V, never by
+IIP3 alone, because the aux's linear term cuts gain and a gain cut alone
+raises IIP3. The figure is called the depth. The IM3 of each sideband is also
+recorded as
+
+.. math::
+
+   c_{low} = \frac{V(2f_1 - f_2)}{V(f_1)^2 \, V(f_2)^*}, \qquad
+   c_{high} = \frac{V(2f_2 - f_1)}{V(f_2)^2 \, V(f_1)^*}
+
+in V^-2 at rfout, which does not depend on the window's start. For a
+memoryless cubic y = a1 x + a3 x^3 it is 3 a3 / (4 a1^3), so a positive real
+part is expansive and a negative one compressive. An imaginary part of
+opposite sign on the two sidebands is the mark of a memory term whose
+impedance differs between 2f1 and 2f2 or is reactive at the tone spacing.
+
+Every two-tone figure here is two tones of -30 dBm available power at 5.2
+and 5.3 GHz from 50 ohm into 50 ohm, on a fixed 1 ps step, read over one
+10 ns common period after 6 ns of settling, with the kit's RF device model on
+M1, M2 and the aux.
+
+The core on the RF device model
+-------------------------------
+
+The kit's RF model (rfmode = 1) adds a gate resistance for every instance
+(rgo, about 40 ohm for sg13_lv_nmos and 22 ohm for sg13_lv_pmos), a
+substrate network and non-quasi-static delay. On it the first cut, with one
+instance per device, gave S21 7.9 dB and NF 4.45 dB at tt, and with M1 and M2
+split into ten instances each 11.4 and 2.48 dB (Design review of the plan,
+second round, R24). The core now writes M1 as ten instances of 15 um (three
+5 um fingers), M2 as ten of 20 um (four fingers) and the aux as 24 of 10 um
+(two fingers), one instance for each gate feed that the layout will draw.
+
+Splitting further did not pay. M1 as 15 instances of two fingers or 30 of one
+gained at most 0.09 dB of NF after retuning and lost 0.6 to 0.9 dB of S21, and
+a narrower, further split or longer M2 lost gain too. Gain came back from the
+decoupling and the bias instead. Cyb (Lo's return at 5.2 GHz) went from 36 to
+60 um for 1.1 dB at ss_hot, Cb2 from 36 to 50 um for 0.2 dB, and Cin from 36
+to 50 um with Rb1 at 8 um of rhigh for 0.1 dB of NF. I2 went from 2.7 to
+4.2 mA at tt, because each step of I2 made the native IM3 more expansive and
+the aux's null deeper. The output match and the trap were then set by the
+cancellation (next sections), and they cost about 1.5 dB of gain against a
+core tuned for gain alone: Co at 14 um gave 0.6 dB more but left the aux
+unable to null both sidebands.
+
+The table gives the benches' figures at codes 0 and 31 (S21) and the worst over
+codes 0, 16 and 31 (NF, S11, K), from ``signoff sim signoff/kayfold.toml
+sparam noise --corner C`` on 2026-12-24 with the circuits of this commit. On
+the default device model the first cut gave S21 12.23 dB at its worst corner
+(ss_hot) and NF 2.11 dB at tt (sign-off run of 2026-12-23).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21, code 0 / 31 (dB)
+     - NF (dB)
+     - S11 (dB)
+     - K
+     - I2 (mA)
+   * - tt
+     - 11.92 / 11.60
+     - 2.43
+     - -14.13
+     - 4.42
+     - 4.17
+   * - ss_cold
+     - 11.00 / 10.16
+     - 2.25
+     - -15.09
+     - 4.59
+     - 3.02
+   * - ss_hot
+     - 10.42 / 10.22
+     - 3.20
+     - -12.73
+     - 4.98
+     - 3.50
+   * - ff_cold
+     - 12.89 / 12.37
+     - 1.95
+     - -15.36
+     - 4.09
+     - 5.00
+   * - ff_hot
+     - 12.54 / 12.37
+     - 2.94
+     - -12.47
+     - 4.25
+     - 5.70
+
+Every row meets its limit on the schematic, but S21 keeps only 0.16 dB of
+margin at ss_cold (code 31, where the bank draws 5.8% of I2) and 0.22 dB at
+ss_hot, against the plan's 11.5 dB. The gain spent on the cancellation is the
+reason, and extraction will take more. This is recorded in the design review
+as C4.
+
+Decomposition
+-------------
+
+``make decompose`` splits the core's IM3 at tt and at tt with the wcs and bcs
+passives. It runs the core with its bias and coils at -30 dBm a tone and
+prints c, each sideband's OIP3 and the gain for four conditions: the core
+with the aux's gate at 0 V (the native IM3), M1 alone (x held at an AC ground
+by 10 nF, referred to the output through the core's own transimpedance from
+x), the output side alone (M1 kept but switched off so that x keeps its
+capacitance, with an ideal current into x carrying M1's two tones as measured
+in the native run), and the aux at a few gate voltages. The ideal sources are
+diagnostic and never stand in the IP. The same bench runs the first cut,
+taken from commit 7465710 at run time.
+
+The first cut at tt (``make decompose``, 2026-12-24 04:11 UTC):
+
+================================ ============== ============== ============ =========
+Condition                        c lower        c upper        OIP3 (dBm)   Gain (dB)
+================================ ============== ============== ============ =========
+aux gate at 0 V                  -0.394+0.054j  -0.506-0.088j  12.74        14.79
+M1 alone                         +0.498+0.083j  +0.493+0.090j  12.85        14.87
+output side alone                -0.168+0.579j  +0.069+0.378j  12.35        14.79
+aux gate at 0.55 V               -0.511+0.125j  -0.578+0.019j  12.24        14.15
+================================ ============== ============== ============ =========
+
+M1 alone is expansive and real, but the first cut's native IM3 is
+compressive, so its aux (drain on y, strong inversion) could only trade gain.
+The present core is decomposed in the table below.
+
+DECOMPOSITION_TABLES
+
+What makes the quadrature
+-------------------------
+
+The runs behind this section were made on copies of the core as it first
+stood on the RF model (Ct 90 fF with a 2.3 nH Lt, twelve aux units, Co
+17.8 um), at tt. With the aux's gate at 0 V, M1 alone gave c of +1.18 and
++1.21 (real, equal on both sidebands), the output side alone was small
+(-0.09), and the rest, the second-order interaction through x, was -0.95 and
+-1.10 with the sideband difference in it. Diagnostic changes moved the
+difference between the sidebands (lower minus upper, +0.123+0.222j) as
+follows: vb1, vb2 or ybias from an ideal source +0.16+0.25j, +0.12+0.23j and
++0.08+0.18j; M1 or M2 on rfmode = 0 +0.11+0.22j and +0.12+0.22j; x shorted at
+100 MHz +0.14+0.12j; a trap made flat at 6.4 ohm from 10.4 to 10.6 GHz
++0.07+0.18j. So neither the RF model's gate resistance and delay, nor the
+bias nodes, nor the trap's slope across the 2f band make the quadrature.
+About half of its imaginary part is x's impedance at the 100 MHz tone
+spacing (Ld's reactance), which would need about 1.9 nF to short.
+
+The aux's own IM3 is real in that core, so it moves both sidebands alike and
+can null at most one. With a sideband difference of 0.25 against a worse
+native of 0.21, no real aux could give more than 2.3 dB. Two levers follow.
+A trap that gives x a low and nearly real impedance at 2f removes most of
+the compressive interaction, so the native turns expansive and large against
+the difference. A series rppd between Cc and the aux's gate, working against
+the bank's gate capacitance, delays the gate and turns the aux's IM3 onto
+the native's phase, as the seed paper's source inductor tunes the magnitude
+and phase of the auxiliary transistor's IM3 ("Design Issues for Low Voltage
+Low Power CMOS Folded Cascode LNAs", section 6).
+
+Attempts
+--------
+
+Each attempt is judged by the depth: the worse sideband's OIP3 at the best
+aux bias minus the same core's with the aux's gate at 0 V, at tt, -30 dBm a
+tone, 1 ps. Attempts 1 to 5 were made on copies of the core as it first stood
+on the RF model (gain 11.1 dB), attempts 6 to 11 on the core retuned for gain
+(Co 14 um, I2 3.2 mA, Ld 1.18 nH, gain 13.2 dB), with an ideal source on the
+aux's gate. The scripts that made them were diagnostic and are not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 46 12 12 12 14
+
+   * - #
+     - Change
+     - Best bias
+     - Depth
+     - Gain at 0 V
+     - Why, and what it showed
+   * - 0
+     - none (Q = 10 trap of 90 fF and 2.3 nH)
+     - 0.22 V
+     - +0.07 dB
+     - 11.13 dB
+     - the reference: the lower sideband nulls, the upper keeps -0.21j
+   * - 1
+     - trap as the plan's R20 has it: Lt 0.4 nH, Ct 0.57 pF, Rt 7.4 ohm, Ld 0.765 nH
+     - 0.32 V
+     - +4.22 dB
+     - 9.60 dB
+     - the trap turns the native expansive (+0.50), but the real aux leaves -0.19j
+       on the upper sideband, and the trap costs 1.5 dB of gain
+   * - 2
+     - 455 ohm between Cc and the aux's gate only
+     - 0.34 V
+     - +2.20 dB
+     - 11.01 dB
+     - the gate delay turns the aux's IM3 by 20 to 40 degrees, but the 2.3 dB
+       ceiling of that core holds
+   * - 3
+     - 1, with Cc 24 um, Rs 93 ohm and 24 aux units
+     - 0.31 V
+     - +8.43 dB
+     - 9.30 dB
+     - both levers together null both sidebands, at a gain below the S21 limit
+   * - 4
+     - Lt 0.8 nH with Ct 0.28 pF at 10.6 GHz, Ld 0.95 nH, Cc 24 um, Rs 93 ohm, 24 units
+     - 0.28 V
+     - +5.34 dB
+     - 10.38 dB
+     - a trap of higher characteristic impedance wins back 0.8 dB of gain, with
+       x still near 7 ohm and real at 2f. The aux's phase falls a little short
+   * - 5
+     - 4 with Rs 126 ohm
+     - 0.30 V
+     - +6.88 dB
+     - 10.37 dB
+     - meets the target on that core. Tuning the trap to 10.5 GHz instead of
+       10.6 GHz cost 1.4 dB of depth
+   * - 6
+     - the retuned core with the changes of 5 (Ld 0.84 nH)
+     - 0.26 V
+     - +1.80 dB
+     - 12.2 dB
+     - the retune's Co of 14 um raised y's swing, and the output side grew to
+       -0.21+0.16j, as large as the sideband difference
+   * - 7
+     - 6 with Co back to 17.8 um
+     - 0.30 V
+     - +5.58 dB
+     - 11.02 dB
+     - the lower-ratio match brings the depth back, but S21 falls to 9.55 dB at
+       ss_hot
+   * - 8
+     - 6 with Co 16 um
+     - 0.28 V
+     - +5.55 dB
+     - 11.66 dB
+     - a compromise between the two (20 mV steps)
+   * - 9
+     - 8 with 20% more I1
+     - 0 V
+     - none
+     - 12.00 dB
+     - M1 at a lower gm/ID turns the native compressive, and the aux only adds IM3
+   * - 10
+     - 8 with the trap at 1.2 nH and 0.19 pF
+     - 0.27 V
+     - +1.90 dB
+     - 11.87 dB
+     - a higher trap impedance at 2f leaves the native too small
+   * - 11
+     - 8 with I2 raised to 4.2 mA (Mn2 7 um)
+     - 0.30 V
+     - +7.82 dB
+     - 11.84 dB
+     - the larger gm of M2 makes the native more expansive (+0.26) and the null
+       deeper, for 0.2 dB of gain at the best bias. This is the configuration taken
+   * - 11a
+     - 11 with Co 15 um
+     - 0.29 V
+     - +5.51 dB
+     - 12.20 dB
+     - 0.37 dB more gain for 2.3 dB less depth
+   * - 11b
+     - 11 with 12 aux units and Rs 250 ohm
+     - above 0.33 V
+     - +4.59 dB
+     - 11.94 dB
+     - the null moves above the window and keeps more quadrature on the lower
+       sideband
+
+In attempt 11 at 0.30 V both sidebands are near zero (c = +0.017+0.039j and
++0.010-0.029j) and the worse OIP3 is 23.78 dBm against 15.96 dBm with the
+aux's gate at 0 V. The depth is sharp: +6.96 dB at 0.295 V and +6.59 dB at
+0.31 V, about three codes either side.

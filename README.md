@@ -1,18 +1,19 @@
 # Kayfold
 
-Kayfold is a 5.2 GHz folded-cascode low-noise amplifier for the 5 GHz receiver of a wireless medical telemetry chip, on IHP SG13G2 with sg13_lv devices at 1.2 V. An NMOS common-source input with inductive degeneration drives a PMOS common-gate stage through a fold node, and an auxiliary NMOS, driven from the fold node and summing its drain current into the output, is biased so that its third-order term works against the folded branch's. Because that bias drifts with process and temperature, a start-up calibration finds it at every power-up: a 5-bit rppd resistor-string DAC sets the aux gate, a scaled replica of the aux compares its current against a fraction of the main branch current in a StrongARM comparator, and a SystemVerilog SAR runs the search on a 20 MHz clock, parks the code and powers the comparator down. The product works from 1.08 to 1.32 V and from -40 to 125 C.
+Kayfold is a 5.2 GHz folded-cascode low-noise amplifier for the 5 GHz receiver of a wireless medical telemetry chip, on IHP SG13G2 with sg13_lv devices at 1.2 V. An NMOS common-source input with inductive degeneration drives a PMOS common-gate stage through a fold node x. A series trap tuned near the second harmonic keeps x quiet at 2f, and a lower-ratio L-C match takes y to 50 ohm, so that the core's own IM3 is expansive. A bank of weak-inversion auxiliary NMOS units on x, driven from x through a capacitor, adds a cubic term of the opposite sign for a small share of the output current. Its bias drifts with process and temperature, so a start-up calibration finds it at every power-up: a 5-bit rppd resistor-string DAC on an aux-type diode sets the aux gate, a replica of the aux bank compares its current against a reference in a StrongARM comparator, and a SystemVerilog SAR runs the search on a 20 MHz clock, parks the code and powers the comparator down. M1, M2 and the aux use the kit's RF device model (rfmode = 1), written as one instance for each gate feed. The product works from 1.08 to 1.32 V and from -40 to 125 C.
 
 ```
- rfin --Lg--Cin--+ M1 gate (vb1 via rhigh)           vdd --Ld--+ x (fold node)
-                 M1 drain -------------------------------------+
-                 M1 source --Ls-- vss                          |
-                                                               +-- M2 (PMOS CG, gate vb2) --+ y --Co-- rfout
-                                                               |                            |
-                                                               +--Cc--+ M3 gate             +--Lo-- ybias (M4 diode)
-                                                                      | (vdac via rhigh)    |
-                                                               M3 (aux NMOS) source vss     M3 drain
+ rfin --Lg--Cin--+ M1 gate (vb1 via rhigh)        vdd_rf --Ld--+ x (fold node)
+                 M1 drain (10 instances) --------------------+
+                 M1 source --Ls-- vss_rf                     +--Ct--Rt--+ t --Lt-- vss_rf   (2f trap)
+                                                             |
+                                                             +-- M2 (PMOS CG, 10 instances, gate vb2) --+ y --Co-- rfout
+                                                             |                                          |
+                                                             +--Cc--+ aux gate (vdac via rhigh)         +--Lo-- ybias (M4 diode)
+                                                             |      |
+                                                             +------ aux drains (12 units), sources on vss
 
- iref --> lna_bias --> vb1, vb2, idac --> aux_dac --> vdac --> M3 gate and aux_replica
+ iref --> lna_bias --> vb1, vb2, idac --> aux_dac --> vdac --> aux gate and aux_replica
                        ithr -----------------------------------------> aux_replica --> vrep, vthr --> comparator --> sar
 ```
 
@@ -49,8 +50,8 @@ In the tracking study (`make study`, transistor two-tone sweeps over every code)
 
 | Block | File | Ports |
 |---|---|---|
-| lna_core | circuits/lna_core.spice | g s1 x y ybias rfout vb1 vb2 vaux vdd vss |
-| coil | circuits/coil.spice | a b (parameter l), Q = 10 at 5.2 GHz |
+| lna_core | circuits/lna_core.spice | g s1 x y ybias rfout t vb1 vb2 vaux vdd vss |
+| coil | circuits/coil.spice | a b (parameter l), Q = 10 at 5.2 GHz (Lg, Ls, Ld, Lo, Lt) |
 | lna_bias | circuits/lna_bias.spice | iref en vb1 vb2 ithr idac vdd vss |
 | aux_dac | circuits/aux_dac.spice | d4 d3 d2 d1 d0 idac vdac vdd vss |
 | aux_replica | circuits/aux_replica.spice | vdac ithr rep_en vrep vthr vdd vss |
@@ -60,7 +61,7 @@ In the tracking study (`make study`, transistor two-tone sweeps over every code)
 | kayfold_analog | circuits/kayfold_analog.spice | rfin rfout iref en d4..d0 cmp_clk rep_en cmp vdd_rf vss_rf vdd vss |
 | kayfold | circuits/kayfold.spice | rfin rfout iref en clk done code4..code0 vdd vss |
 
-The schematics carry estimated wire loads (cparasitic) on the nets that matter. The kit's MOS subcircuit computes junction areas from w and ng when as and ad are left at 0; the operating point of M1 (w = 150 um, 30 fingers) shows as = 30 um2 and ad = 28.5 um2 (direct ngspice operating point, 2026-12-23).
+The schematics carry estimated wire loads (cparasitic) on the nets that matter. The kit's MOS subcircuit computes junction areas from w and ng when as and ad are left at 0, which every device here does. M1, M2 and the aux banks use the kit's RF model (rfmode = 1), whose gate resistance is per instance, so each is written as one instance per gate feed: M1 ten of 15 um (3 fingers), M2 ten of 20 um (4 fingers), the aux 24 of 10 um (2 fingers).
 
 The top pins are rfin and rfout (50 ohm, AC coupled inside), vdd and vss, iref (50 uA sunk from the pin by the chip's bias), en (enable and calibration start), clk (20 MHz, running before en), done and code[4:0].
 
@@ -74,8 +75,9 @@ Two commands do all the set-up and work on a fresh machine:
 | `make test` | what CI runs: tables, SAR build, the pytest tests, the pending list and `signoff run signoff/kayfold.toml` |
 | `make search` | a plain Icarus run of the SAR against a modelled threshold, for a few thresholds |
 | `make study` | the calibration tracking study, outside CI (about 15 minutes on 8 cores) |
+| `make decompose` | the IM3 decomposition of the core at tt with typical, wcs and bcs passives, for the present core and the first cut, outside CI |
 
-CI (`.ci/run`) installs what it uses and then calls `make test`. The Python scripts, measurements and tests need numpy, scikit-rf (a cross-check of Rollett K) and pytest from PyPI (requirements.txt); scipy, which the specification names for the model, comes in with the model. The simulators come with the machine: ngspice 45 with its Icarus co-simulation bridge (d_cosim, ivlng), Icarus Verilog, and the ihp-sg13g2 kit under `PDK_ROOT`.
+CI (`.ci/run`) installs what it uses and then calls `make test`. The Python scripts, measurements, the model and the tests need numpy, scipy (the model's spline and Bessel functions), scikit-rf (a cross-check of Rollett K) and pytest from PyPI (requirements.txt). The simulators come with the machine: ngspice 45 with its Icarus co-simulation bridge (d_cosim, ivlng), Icarus Verilog, and the ihp-sg13g2 kit under `PDK_ROOT`.
 
 ## Sign-off
 
@@ -87,4 +89,5 @@ The project needs `signoff`, the machine's sign-off command, which runs the benc
 |---|---|---|
 | Design review | doc/design_review.rst | the review of the plan, one row for each failing case, with its fix and the run that covers it |
 | Calibration | doc/calibration.rst | the search, the trip point, the tracking study and the threshold's temperature law |
+| IM3 cancellation | doc/cancellation.rst | how the aux cancels, the core on the RF model, the decomposition, the attempts, the model and its agreement with the transistors |
 | Design failures | doc/design_failures.rst | the design failures met so far, with cause and fix |
