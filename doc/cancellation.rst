@@ -140,7 +140,53 @@ M1 alone is expansive and real, but the first cut's native IM3 is
 compressive, so its aux (drain on y, strong inversion) could only trade gain.
 The present core is decomposed in the table below.
 
-DECOMPOSITION_TABLES
+At tt with typical passives (``make decompose``, 2026-12-24 05:10 UTC):
+
+=========================== ============== ============== ============ ========== =========
+Condition                   c lower        c upper        OIP3 lo, hi  OIP3 (dBm) Gain (dB)
+=========================== ============== ============== ============ ========== =========
+aux gate at 0 V             +0.255-0.011j  +0.215-0.124j  16.02, 15.96 15.96      11.83
+M1 alone                    +0.920+0.032j  +0.957+0.039j  10.46, 10.09 10.09      11.87
+output side alone           -0.185+0.111j  -0.156+0.071j  16.76, 17.57 16.76      11.83
+aux gate at 0.26 V          +0.158+0.008j  +0.131-0.086j  18.10, 17.96 17.96      11.77
+aux gate at 0.28 V          +0.098+0.020j  +0.079-0.061j  20.10, 19.89 19.89      11.72
+aux gate at 0.29 V          +0.059+0.027j  +0.046-0.045j  21.96, 21.79 21.79      11.68
+aux gate at 0.30 V          +0.016+0.035j  +0.010-0.026j  24.22, 25.42 24.22      11.64
+aux gate at 0.31 V          -0.030+0.044j  -0.028-0.005j  22.81, 25.35 22.81      11.57
+aux gate at 0.32 V          -0.073+0.052j  -0.063+0.016j  20.55, 21.81 20.55      11.50
+=========================== ============== ============== ============ ========== =========
+
+At tt with wcs passives (``make decompose``, 2026-12-24 05:04 UTC):
+
+=========================== ============== ============== ============ ========== =========
+Condition                   c lower        c upper        OIP3 lo, hi  OIP3 (dBm) Gain (dB)
+=========================== ============== ============== ============ ========== =========
+aux gate at 0 V             +0.236-0.073j  +0.201-0.185j  16.19, 15.52 15.52      11.42
+M1 alone                    +1.043+0.031j  +1.082+0.034j  9.93, 9.54   9.54       11.46
+output side alone           -0.173+0.083j  -0.152+0.040j  17.30, 17.91 17.30      11.43
+aux gate at 0.26 V          +0.153-0.047j  +0.132-0.145j  18.08, 16.96 16.96      11.37
+aux gate at 0.28 V          +0.101-0.032j  +0.089-0.119j  19.86, 18.15 18.15      11.32
+aux gate at 0.29 V          +0.068-0.021j  +0.062-0.103j  21.56, 19.09 19.09      11.29
+aux gate at 0.30 V          +0.032-0.010j  +0.033-0.083j  24.93, 20.37 20.37      11.24
+aux gate at 0.31 V          -0.007+0.003j  +0.003-0.061j  31.50, 22.00 22.00      11.19
+aux gate at 0.32 V          -0.042+0.015j  -0.024-0.039j  23.62, 23.28 23.28      11.12
+=========================== ============== ============== ============ ========== =========
+
+At tt with bcs passives (``make decompose``, 2026-12-24 05:17 UTC):
+
+=========================== ============== ============== ============ ========== =========
+Condition                   c lower        c upper        OIP3 lo, hi  OIP3 (dBm) Gain (dB)
+=========================== ============== ============== ============ ========== =========
+aux gate at 0 V             +0.272+0.067j  +0.230-0.054j  15.58, 16.20 15.58      12.18
+M1 alone                    +0.815+0.030j  +0.855+0.041j  10.94, 10.61 10.61      12.21
+output side alone           -0.209+0.144j  -0.167+0.110j  16.02, 16.93 16.02      12.18
+aux gate at 0.26 V          +0.159+0.077j  +0.128-0.018j  17.60, 18.83 17.60      12.11
+aux gate at 0.28 V          +0.088+0.083j  +0.065+0.005j  19.25, 21.82 19.25      12.06
+aux gate at 0.29 V          +0.042+0.086j  +0.024+0.020j  20.24, 24.99 20.24      12.02
+aux gate at 0.30 V          -0.009+0.090j  -0.022+0.037j  20.51, 23.59 20.51      11.96
+aux gate at 0.31 V          -0.064+0.093j  -0.069+0.057j  19.54, 20.43 19.54      11.90
+aux gate at 0.32 V          -0.115+0.095j  -0.114+0.077j  18.30, 18.56 18.30      11.81
+=========================== ============== ============== ============ ========== =========
 
 What makes the quadrature
 -------------------------
@@ -288,3 +334,72 @@ In attempt 11 at 0.30 V both sidebands are near zero (c = +0.017+0.039j and
 +0.010-0.029j) and the worse OIP3 is 23.78 dBm against 15.96 dBm with the
 aux's gate at 0 V. The depth is sharp: +6.96 dB at 0.295 V and +6.59 dB at
 0.31 V, about three codes either side.
+
+The model
+---------
+
+kayfold/model.py predicts gain, NF and the IIP3 of each sideband for every
+code at the -30 dBm test level, by the harmonic input method of Volterra
+analysis written as nonlinear currents, on the circuit's own linear network.
+Its fit deck (benches/model.py with benches/model/fit.sp) runs at the corner
+and seed through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, with kayfold_analog as
+its first drawing instance, so that its devices draw the same mismatch as the
+whole-circuit run.
+
+The network is the circuit linearised by ngspice at each code, so every
+device's RF-model admittance and every parasitic stays in it. The fit deck
+includes a copy of kayfold_analog with zero-DC current sources beside each
+nonlinear element (M1 from x to s1, M2 from x to y, the aux bank from x to
+vss, M1's gate charge from its gate to s1) and zero-DC voltage sources in
+the coils. AC runs, one drive at a time, give the transfer H(drive, probe, f)
+to every controlling voltage and to rfout at f1, f2, 2f1-f2, 2f2-f1, 2f1,
+2f2, f1+f2, f2-f1 and near DC.
+
+The nonlinear elements are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Law
+     - From
+   * - M1
+     - polynomial of degree 4 in vgs, vds and vsb
+     - an in-circuit sweep of iref, vdd_rf and a DC current into s1
+   * - M1's gate charge
+     - q = Q2 v^2 + Q3 v^3, current j w q at each product
+     - Cgg of one M1 unit at M1's bias, at nine offsets of +-40 mV
+   * - M2
+     - polynomial of degree 4 in vsg and vsd
+     - a sweep of vdd_rf and a DC current into y
+   * - aux bank
+     - its measured I(vg), exp of a spline of ln I, over the whole swing
+     - a sweep of a current into its gate, checked at every code's
+       operating point
+
+With two-sided Fourier coefficients over the tones' phases, the first-order
+voltages are v1 = H(source, k, f) E/2 at f1 and f2. Each element's
+second-order current at s (2f1, 2f2, f1+f2, f1-f2, DC) is the mixing product
+of its law over the first-order swing, and the second-order voltages are
+v2(s) = sum over elements of H(j, k, s) i2(s). The third-order current at
+t (2f1-f2, 2f2-f1, f1, f2) is the element's own mixing product plus the
+Fourier coefficient of its slope along the swing at t - s times v2(s), and
+the output is V(t) = sum of H(j, out, t) i3(t). IIP3 of each sideband is
+Pin + 10 log10 of the tone over its IM3 at rfout, as the transistor bench
+reads it. Gain is 20 log10 of 2 H(source, out, f1). NF sums 4 k T gamma gm
+for M1, M2 and the bank (gamma from the EKV inversion coefficient, which
+gives the bank's shot noise 2 q I, so the NF moves with the code), the
+coils' loss resistors, M1's gate resistance and the source at 290 K.
+
+The aux's local exponential, I0 exp(vg / n Ut), gives the Bessel products
+2 I0 I2(|A|/n Ut) I1(|B|/n Ut) at 2f1-f2 and a mean current rise of
+I0(|A|/n Ut) I0(|B|/n Ut). The model prints that form beside the measured
+law. It agrees at the bottom of the window but overstates the IM3 about
+twice at its top, where the bank leaves weak inversion.
+
+Left out: the nonlinear charges other than M1's gate (M2's Cgs, the
+junctions at x and y, the aux's gate), the aux's drain voltage and M4. M1 and
+M2 are swept at the middle code only, since their currents move by under
+0.5% over the codes. The laws are applied quasi-statically, since an M1 unit
+driven by ideal tones at 5.2 GHz gave its DC polynomial's IM3 within 1.2
+degrees and 0.5%.

@@ -30,11 +30,13 @@ Aux costs gain
 
 Negative input resistance at ss_cold
   Rollett K fell to -0.61 between 1.1 and 1.5 GHz at ss_cold (core_sp), where
-  |S11| rose just above 1. M1's Cgd looks into a fold node that is inductive
+  the magnitude of S11 rose just above 1. M1's Cgd looks into a fold node that is inductive
   below resonance, which makes the input conductance negative there. Rb1 was
   shortened from 8 to 4 um of rhigh. Its shunt loss at the gate adds about
   7 ohm in series near 1.3 GHz and about 0.1 ohm at 5.2 GHz, and K min at
   ss_cold rose to 2.94 at a cost of 0.04 dB of NF.
+  On the RF model with the trap and Ld at 0.84 nH, K stays above 4 at every
+  corner, and Rb1 is back at 8 um for 0.1 dB of NF.
 
 Aux too weak to cancel
   At tt the aux's IM3 current is 0.12 uA against 1.6 uA from M1's drain.
@@ -51,6 +53,32 @@ Resistor temperature parameter
   A resistor's ``temp=16.85`` instance parameter gave 317 K at 125 C rather
   than 290 K. The noise benches read the corner temperature back through a
   B-source (``temper``) and set ``dtemp`` so that the source sits at 290.0 K.
+
+Retune for gain lost the null
+  The first retune on the RF model (Cex removed, I2 at 2.7 mA, Lg 4.05 nH)
+  met every RF target with 12.3 dB at ss_hot, but in the core_iip3 block bench
+  the aux added IM3 at every gate voltage. Each of the two changes cost about
+  1 dB of native OIP3. Cex was restored and I2 raised.
+
+Cancellation and gain pulled against each other
+  The trap, gate network and 24 units that gave 6.9 dB of depth on the first
+  RF-model core gave only 1.8 dB on the core retuned for gain, whose Co of
+  14 um raised y's swing until the output side's IM3 was as large as the
+  sideband difference. Co back at 17.8 um restored 5.6 dB but left S21 at
+  9.55 dB at ss_hot (``signoff sim signoff/kayfold.toml sparam --corner
+  ss_hot``). Co at 16 um with I2 at 4.2 mA gives 7.7 dB at the parked code
+  and keeps every S21 figure above 10 dB, with little margin (design review,
+  C4).
+
+DAC window top at ss_cold
+  With 24 aux units and a 3.41 mV LSB the top code drew 9.4% of I2 at
+  ss_cold and S21 at code 31 fell to 9.81 dB. The LSB is now 2.99 mV at tt,
+  which puts code 31 at 10.16 dB.
+
+Aux gate settling with the new gate network
+  Rs, a 0.87 pF Cc and 24 units on a 40-square rhigh took 675 ns to settle
+  at ss_cold. Wider tree switches or a stiffer string changed little, since
+  the gate's own RC dominated. Raux is 12 squares, which settles in 401 ns.
 
 Calibration path
 ----------------
@@ -107,6 +135,32 @@ Two-tone step too coarse
   benches then used 2.5 ps and 6 ns of settling. Later runs showed 2.5 ps off
   by up to 2.4 dB wherever the IM3 is a small leftover of terms that partly
   cancel, which is where the aux works, so the two-tone step is now 1 ps.
+
+Model off by up to 4 dB
+  The model's first cut (polynomials in the terminal voltages, the aux by
+  Bessel products) missed the transistor two-tone by 1.5 to 4 dB, with a
+  quadrature error of about -0.38j in c on both sidebands. Running M1 alone
+  against its model showed two causes: M1's gate charge is strongly
+  nonlinear in moderate inversion, and the resonant input turns it into a
+  quadrature gate voltage, and s1 swings about 9 mV on Ls while the DC
+  sweeps never moved it. With the gate charge and the body terms in, M1
+  alone agrees within 0.05 dB.
+
+Exponential law overstates the aux at the window's top
+  An aux unit driven by ideal tones at the bank's 107 uA gave 79 nA of IM3,
+  which its DC curve reproduces, while the local exponential gave 153 nA.
+  The model uses the measured I(vg) law over the whole swing and keeps the
+  Bessel form as the weak-inversion reference.
+
+Output side alone detuned x
+  The first decomposition removed M1 for the output-side run, which took
+  M1's capacitance off x and detuned it by about 20%. M1 is now kept but
+  switched off, and the run's gain matches the native run's within 0.01 dB.
+
+Two-tone step at a deep null
+  At the parked code, where both sidebands nearly cancel, 0.5 ps read the
+  worse OIP3 0.94 dB below 1 ps (note on IM3 cancellation, step check). The
+  benches keep 1 ps, and the depth is stated at both steps.
 
 Duplicate transient runs
   With ``.meas`` cards in the netlist and ``tran`` in ``.control``, ngspice ran
