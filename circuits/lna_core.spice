@@ -7,8 +7,8 @@
 * Together they carry 2.5 mA at gm/ID of about 11, where M1's own IM3 is expansive.
 * Cin is large so that it takes little of Lg, whose loss is a fifth of the noise when hot.
 XCin g gate cap_cmim w=50u l=50u
-* Rb1 is 16 squares of rhigh. With the fold node on Ld = 1.18 nH, K stays above 3 at
-* every corner, so the first cut's short Rb1 and its 0.06 dB of NF are no longer needed.
+* Rb1 is 16 squares of rhigh. With the fold node on Ld = 0.84 nH and the trap, K stays
+* above 4 at every corner, so the first cut's short Rb1 and its 0.06 dB of NF are not needed.
 XRb1 vb1 gate vss rhigh w=0.5u l=8u
 XM1_0 x gate s1 vss sg13_lv_nmos w=15u l=0.13u ng=3 rfmode=1
 XM1_1 x gate s1 vss sg13_lv_nmos w=15u l=0.13u ng=3 rfmode=1
@@ -90,7 +90,7 @@ XA23 x auxg vss vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
 * Co (0.38 pF) with Lo = 2.5 nH outside is a lower-ratio match than the first cut's, so
 * y's swing and the output side's compressive IM3 stay small. At 14 um it gave 0.6 dB more
 * gain but an output side as large as the native's quadrature, and the aux could no longer
-* null both sidebands (+1.8 dB of depth against +5.8 dB here).
+* null both sidebands (+1.8 dB of depth against +7.7 dB here at tt).
 * M4 holds y near 0.5 V with about 12 ohm at the tone spacing.
 * Cyb is Lo's return at 5.2 GHz, so its reactance sits in series with Lo. At 36 um it
 * cost 1.1 dB of gain at ss_hot against the 60 um (5.4 pF) used here.

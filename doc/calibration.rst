@@ -39,23 +39,25 @@ rises. That is 65 cycles, 3.25 us from the first clock edge after en.
 Trip point
 ----------
 
-The replica is twelve aux units, the same count and unit as the aux bank, so
+The replica is 24 aux units, the same count and unit as the aux bank, so
 that at the trip point the replica carries the aux's current. The trip
 current is ithr times R_ref over R_rep. Both resistors are rppd strips of one
 width, so the ratio holds over the rppd corners, and the replica strip length
-(lrep in aux_replica) moves the trip point. R_rep is two 146 um strips in
-series because the weak-inversion trip is only about 8 uA of replica current.
+(lrep in aux_replica) moves the trip point. R_rep is two 45 um strips in
+series.
 
-The trip is set for now so that the SAR parks near code 10 at tt, the middle
-of the lower half of the window, where the aux carries about 15 uA (trip
-bench, ``signoff sim benches/blocks/trip.toml trip --corner tt --schematic``,
-2026-12-24: trip code 10, ithr 112 uA). It is not yet tied to the best code.
-The replica's drain sits at 0.55 V under its cascode while the aux's drain is
-x at 1.175 V, and in weak inversion at 0.13 um that difference alone makes
-the replica carry about half the aux's current at the same gate voltage
-(13.7 against 25.2 uA at code 16 in the same run). Moving the replica's drain
-to x's level, the reference's temperature law and the half-LSB offset are the
-next work on the calibration.
+At tt the trip is set on the transistors' best code. The trip bench
+(``signoff sim benches/blocks/trip.toml trip --corner tt --schematic``,
+2026-12-24) gives trip code 26 with ithr at 112 uA, the whole circuit parks
+on code 26 (iip3 bench at tt), and a transistor two-tone sweep over all 32
+codes puts the best IIP3 at code 26 as well (note on IM3 cancellation). The
+trip is not yet half an LSB above the code edge, and it is tied to the best
+code at tt only. The replica's drain sits at 0.59 V under its cascode while
+the aux's drain is x at 1.18 V, and in weak inversion at 0.13 um that
+difference alone makes the replica carry about 0.6 times the aux's current at
+the same gate voltage (10.8 against 18.8 uA at code 16 in the same run).
+Moving the replica's drain to x's level, the reference's temperature law and
+the half-LSB offset are the next work on the calibration.
 
 Tracking study
 --------------

@@ -392,8 +392,8 @@ gives the bank's shot noise 2 q I, so the NF moves with the code), the
 coils' loss resistors, M1's gate resistance and the source at 290 K.
 
 The aux's local exponential, I0 exp(vg / n Ut), gives the Bessel products
-2 I0 I2(|A|/n Ut) I1(|B|/n Ut) at 2f1-f2 and a mean current rise of
-I0(|A|/n Ut) I0(|B|/n Ut). The model prints that form beside the measured
+``2 I0 I2(|A|/n Ut) I1(|B|/n Ut)`` at 2f1-f2 and a mean current rise of
+``I0(|A|/n Ut) I0(|B|/n Ut)``. The model prints that form beside the measured
 law. It agrees at the bottom of the window but overstates the IM3 about
 twice at its top, where the bank leaves weak inversion.
 
@@ -403,3 +403,116 @@ M2 are swept at the middle code only, since their currents move by under
 0.5% over the codes. The laws are applied quasi-statically, since an M1 unit
 driven by ideal tones at 5.2 GHz gave its DC polynomial's IM3 within 1.2
 degrees and 0.5%.
+
+The model against the transistors
+---------------------------------
+
+The model bench (``signoff sim signoff/kayfold.toml model --corner tt``,
+2026-12-24) calibrates the whole circuit, fits the model at the same corner
+and seed, and compares it with the transistor two-tone at the parked code.
+The transistor sweep over all 32 codes (``STUDY_WORKERS=4 signoff sim
+benches/study/study.toml study --corner tt_27``, 2026-12-24, 1 ps) ran on the
+same circuits. IIP3 is the worse sideband's.
+
+==== ========= ======== =========== ========== =========== ======= ============= =====
+Code Aux gate  Aux (uA) Model       Bessel     Transistors Model - Gain, model   NF,
+     (V)                (dBm)       form (dBm) (dBm)       trans.  / trans. (dB) model
+==== ========= ======== =========== ========== =========== ======= ============= =====
+0    0.2135    4.06     5.74        5.74       4.60        +1.14   11.92 / 11.92 2.07
+1    0.2170    4.47     5.79        5.80       4.65        +1.14   11.92 / 11.92 2.07
+2    0.2204    4.92     5.86        5.86       4.71        +1.15   11.91 / 11.91 2.07
+3    0.2238    5.41     5.93        5.93       4.78        +1.15   11.91 / 11.91 2.07
+4    0.2272    5.96     6.01        6.02       4.85        +1.16   11.91 / 11.91 2.08
+5    0.2307    6.56     6.10        6.11       4.94        +1.16   11.91 / 11.91 2.08
+6    0.2341    7.22     6.20        6.21       5.03        +1.17   11.90 / 11.90 2.08
+7    0.2375    7.95     6.31        6.32       5.14        +1.17   11.90 / 11.90 2.08
+8    0.2409    8.74     6.43        6.45       5.25        +1.18   11.90 / 11.90 2.08
+9    0.2444    9.63     6.56        6.60       5.38        +1.18   11.89 / 11.89 2.08
+10   0.2478    10.59    6.72        6.76       5.52        +1.20   11.89 / 11.89 2.08
+11   0.2512    11.66    6.89        6.94       5.68        +1.21   11.88 / 11.88 2.08
+12   0.2546    12.83    7.08        7.15       5.86        +1.22   11.88 / 11.88 2.08
+13   0.2581    14.12    7.29        7.38       6.07        +1.22   11.87 / 11.87 2.09
+14   0.2615    15.54    7.53        7.65       6.29        +1.24   11.87 / 11.87 2.09
+15   0.2649    17.10    7.80        7.95       6.55        +1.25   11.86 / 11.86 2.09
+16   0.2683    18.81    8.10        8.30       6.84        +1.26   11.85 / 11.85 2.09
+17   0.2718    20.70    8.44        8.70       7.17        +1.27   11.84 / 11.84 2.09
+18   0.2752    22.77    8.82        9.15       7.55        +1.27   11.83 / 11.83 2.10
+19   0.2786    25.05    9.25        9.64       7.99        +1.26   11.82 / 11.82 2.10
+20   0.2820    27.55    9.71        10.17      8.49        +1.22   11.81 / 11.81 2.10
+21   0.2855    30.30    10.19       10.66      9.06        +1.13   11.80 / 11.80 2.11
+22   0.2889    33.31    10.65       11.00      9.71        +0.94   11.79 / 11.78 2.11
+23   0.2923    36.62    11.02       10.80      10.44       +0.58   11.77 / 11.77 2.12
+24   0.2957    40.26    11.19       9.67       11.19       +0.00   11.76 / 11.75 2.12
+25   0.2992    44.24    10.45       8.70       11.79       -1.34   11.74 / 11.73 2.13
+26   0.3026    48.61    9.59        7.84       11.96       -2.37   11.72 / 11.71 2.13
+27   0.3060    53.40    8.84        7.08       11.62       -2.78   11.70 / 11.69 2.14
+28   0.3094    58.64    8.20        6.41       10.95       -2.75   11.68 / 11.67 2.15
+29   0.3129    64.39    7.65        5.80       10.19       -2.54   11.66 / 11.65 2.16
+30   0.3163    70.67    7.17        5.24       9.50        -2.33   11.63 / 11.62 2.16
+31   0.3197    77.54    6.77        4.72       8.89        -2.12   11.60 / 11.59 2.17
+==== ========= ======== =========== ========== =========== ======= ============= =====
+
+The transistors have exactly one maximum, at code 26 (+11.96 dBm), which is
+also the code that the whole circuit parked on at tt, and IIP3 is 0.18 and
+0.34 dB lower one code either side. The model has one maximum too, at code
+24, and it differs from the transistors by 1.1 to 2.8 dB over the window:
+about 1.1 dB high at the bottom, where the bank is weak, and low around the
+null. At the parked code it reads 9.59 dBm against 11.96 dBm, 2.38 dB, inside
+the 3 dB of the model_agreement row. On the core before the trap and gate
+network were merged in (Co 14 um, twelve units, no Rs) the same model agreed
+within 0.41 dB at every code. Where the two sidebands cancel deeply, the
+residue is a small difference of large terms, and the terms the model leaves
+out (M2's gate charge, the junctions at x and y) weigh more. The transistor
+figure itself moves by 0.94 dB with the step there (next section).
+
+Step check
+----------
+
+At the parked code 26 at tt, a 0.5 ps step against the benches' 1 ps
+(kayfold.wholecircuit.twotone with step=0.5e-12 on the netlist of the iip3
+run, 2026-12-24) gave:
+
+=================== ================ ================== ==========
+Run                 Worse OIP3, 1 ps Worse OIP3, 0.5 ps Difference
+=================== ================ ================== ==========
+code 26             23.68 dBm        22.75 dBm          0.94 dB
+aux's gate at 0 V   15.96 dBm        15.85 dBm          0.11 dB
+=================== ================ ================== ==========
+
+Away from the null the two steps agree to about 0.1 dB, as on the default
+device model. At the null the IM3 is a residue of terms that cancel, and the
+step matters more on the RF model: the depth is 7.72 dB at 1 ps and 6.90 dB at
+0.5 ps, both above the 6 dB goal. The IM3 slope at the parked code between
+-35 and -30 dBm is 1.58 rather than 3 for the same reason, since higher-order
+terms are no longer small against the cancelled third-order one.
+
+Where it stands
+---------------
+
+At tt the aux nulls both sidebands. The whole circuit parks on code 26, and
+the worse sideband's OIP3 there is 23.68 dBm against 15.96 dBm with the aux's
+gate at 0 V, a depth of 7.72 dB for 0.22 dB of gain. With an ideal source on
+the aux's gate the decomposition bench finds 8.26 dB at tt, 7.76 dB with the
+wcs passives and 4.93 dB with the bcs passives, where the lower sideband
+keeps +0.09j.
+
+At the other corners the calibration parks where its replica and reference
+put it, which is not yet the null. The iip3 bench in the sign-off run of
+2026-12-24 gave:
+
+========= ====== ============================ ===================== ========
+Corner    Code   Worse OIP3, parked (dBm)     Aux's gate at 0 V     Depth
+========= ====== ============================ ===================== ========
+tt        26     23.68                        15.96                 +7.72 dB
+ss_cold   19     10.38                        13.07                 -2.69 dB
+ss_hot    28     14.24                        15.75                 -1.51 dB
+ff_cold   23     20.57                        15.86                 +4.70 dB
+ff_hot    30     19.77                        17.12                 +2.65 dB
+========= ====== ============================ ===================== ========
+
+IIP3 at the parked code is still -0.30 dBm or better at every corner, so the
+IIP3 row holds, but the plan's 3 dB of depth at every corner needs the
+calibration to follow the null over process and temperature: the replica's
+drain at x's level, the reference's law and the trip half an LSB above the
+code edge. That, the gain margin (design review, C4) and the model's
+agreement at the other corners are the next work.

@@ -218,7 +218,11 @@ Later cases
        119 uA (sigma 6.5%, about 3 LSB) and the DAC tap at code 16 from 0.682
        to 0.712 V (sigma 13.5 mV, from the 0.8 um string diode). The ithr
        mirror (0.13 um devices) and the string diode need far more area, and
-       the replica more units, before the budget can hold.
+       the replica more units, before the budget can hold. With the weak-
+       inversion bank of 24 units, a replica of the same 24 units and a
+       1600 um string diode, the four seeds move the parked code by -2 to +2
+       codes at every corner (sign-off run of 2026-12-24), since one LSB is
+       now about 8% of the aux's current. The ithr mirror is unchanged.
      - cal_code_mismatch, pending
    * - C2
      - The RF rows are required on the extracted core, but their benches run

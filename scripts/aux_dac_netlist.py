@@ -15,8 +15,8 @@ HEAD = """\
 
 * bottom diode, same type and length as the aux so the window follows its threshold
 * At 7 uA in 5 um fingers, as the aux units have, the diode sits deep in weak
-* inversion and puts code 0 at about 5 uA of the 24-unit bank's current at tt. The aux's higher
-* drain voltage (DIBL) is part of that ratio.
+* inversion and puts code 0 at about 4 uA of the bank's current at tt. The aux's
+* higher drain voltage (DIBL) is part of that ratio.
 Xdiode t0 t0 vss vss sg13_lv_nmos w={wdiode} l=0.13u ng=320
 """
 

@@ -133,12 +133,18 @@ def test_polynomial_iip3():
     assert result["iip3_low_dbm"] == pytest.approx(result["iip3_high_dbm"], abs=0.01)
 
 
+def tones_and_sidebands(louder, upper_tone=0.1):
+    """Tones of 0.1 and upper_tone V at 5.2 and 5.3 GHz, and IM3 of 1 and 0.1 mV, the louder on one side."""
+    time = np.arange(3201) / 200e9
+    tone = lambda f, a: a * np.cos(2 * np.pi * f * time)  # noqa: E731
+    low, high = (1e-3, 1e-4) if louder == "low" else (1e-4, 1e-3)
+    out = tone(5.2e9, 0.1) + tone(5.3e9, upper_tone) + tone(5.1e9, low) + tone(5.4e9, high)
+    return time, out, low, high
+
+
 @pytest.mark.parametrize("louder", ["low", "high"])
 def test_worse_sideband_is_reported(louder):
-    time = np.arange(3201) / 200e9
-    tone = lambda f, a: a * np.cos(2 * np.pi * f * time)
-    low, high = (1e-3, 1e-4) if louder == "low" else (1e-4, 1e-3)
-    out = tone(5.2e9, 0.1) + tone(5.3e9, 0.1) + tone(5.1e9, low) + tone(5.4e9, high)
+    time, out, _, _ = tones_and_sidebands(louder)
     result = rf.iip3_dbm(time, out, 5.2e9, 5.3e9, -30)
     assert result["iip3_dbm"] == pytest.approx(-30 + 10 * math.log10(0.1 / 1e-3), abs=1e-3)
     assert result[f"iip3_{louder}_dbm"] == result["iip3_dbm"]
@@ -181,10 +187,7 @@ def test_im3_coefficient_does_not_depend_on_the_window_start():
 
 @pytest.mark.parametrize("louder", ["low", "high"])
 def test_oip3_of_each_sideband(louder):
-    time = np.arange(3201) / 200e9
-    tone = lambda f, a: a * np.cos(2 * np.pi * f * time)
-    low, high = (1e-3, 1e-4) if louder == "low" else (1e-4, 1e-3)
-    out = tone(5.2e9, 0.1) + tone(5.3e9, 0.2) + tone(5.1e9, low) + tone(5.4e9, high)
+    time, out, low, high = tones_and_sidebands(louder, upper_tone=0.2)
     result = rf.oip3_dbm(time, out, 5.2e9, 5.3e9)
     expected = {"low": dbm(0.1) + 10 * math.log10(0.1 / low), "high": dbm(0.2) + 10 * math.log10(0.2 / high)}
     assert result["oip3_low_dbm"] == pytest.approx(expected["low"], abs=1e-3)

@@ -19,32 +19,37 @@ Kayfold is a 5.2 GHz folded-cascode low-noise amplifier for the 5 GHz receiver o
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) and was made by the sign-off run `signoff run signoff/kayfold.toml` inside `.ci/run` in a clean clone on 2026-12-23, on the circuits of this commit, at the five locked corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 125 C, slow passives), ff_cold and ff_hot (1.32 V, -40 and 125 C, fast passives). The worst corner is named.
+Every figure below is from the schematic on the kit's RF device model (rfmode = 1 on M1, M2 and the aux; no layout is drawn yet) and was made by the sign-off run `signoff run signoff/kayfold.toml` inside `.ci/run` in a clean clone on 2026-12-24, on the circuits of this commit, at the five locked corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 125 C, slow passives), ff_cold and ff_hot (1.32 V, -40 and 125 C, fast passives). The worst corner is named.
 
 | Row | Limit | Worst | At | Best corner | Source | Status |
 |---|---|---|---|---|---|---|
-| S21 at 5.2 GHz, worst of codes 0, 16, 31 | at least 10 dB | 12.23 dB | ss_hot | 13.29 dB | schematic | met, extracted core not drawn yet |
-| Noise figure at 5.2 GHz | at most 5 dB | 2.75 dB | ss_hot | 1.65 dB | schematic | met, extracted core not drawn yet |
-| S11, 5.15 to 5.35 GHz | at most -8 dB | -11.11 dB | ff_hot | -12.34 dB | schematic | met, extracted core not drawn yet |
-| Rollett K, 0.1 to 20 GHz | above 1 | 2.80 | ff_cold | 3.00 | schematic | met, extracted core not drawn yet |
-| IIP3 at the parked code | at least -7 dBm | -5.95 dBm | ff_hot | -0.63 dBm (tt) | schematic | met |
-| Gain of a -40 dBm tone after calibration, whole circuit | at least 10 dB | 12.45 dB | ss_hot | 13.78 dB | schematic | met (tt: 13.35 dB) |
-| Enable to done | at most 4 us | 3.2475 us | every corner and seed | | schematic | met |
-| Power at tt after calibration | at most 10 mW | 6.47 mW | tt | | schematic | met |
-| Parked code within 1 LSB of the model's best | at most 1 LSB | | | | | pending, needs the model |
-| Model IIP3 against transistors at tt | within 3 dB | | | | | pending, model not built |
-| Stretch: IIP3 at tt | at least 0 dBm | -0.63 dBm | tt | | schematic | missed (gates nothing) |
-| Stretch: NF at tt | at most 3.5 dB | 2.11 dB | tt | | schematic | met |
+| S21 at 5.2 GHz, worst of codes 0, 16, 31 | at least 10 dB | 10.16 dB | ss_cold (code 31) | 12.37 dB | schematic, RF model | met, 0.16 dB margin, extracted core not drawn yet |
+| Noise figure at 5.2 GHz | at most 5 dB | 3.20 dB | ss_hot | 1.95 dB | schematic, RF model | met, extracted core not drawn yet |
+| S11, 5.15 to 5.35 GHz | at most -8 dB | -12.47 dB | ff_hot | -15.36 dB | schematic, RF model | met, extracted core not drawn yet |
+| Rollett K, 0.1 to 20 GHz | above 1 | 4.09 | ff_cold | 4.98 | schematic, RF model | met, extracted core not drawn yet |
+| IIP3 at the parked code, worse sideband | at least -7 dBm | -0.30 dBm | ss_cold | 11.96 dBm (tt) | schematic, RF model | met |
+| Depth: worse-sideband OIP3 at the parked code against the aux's gate at 0 V, -30 dBm a tone (goal at tt) | at least 6 dB | 7.72 dB at tt | | | schematic, RF model | met at tt (23.68 against 15.96 dBm; lower sideband 23.68 against 16.01, upper 26.05 against 15.96 dBm); -2.69 to +4.70 dB at the other corners |
+| Gain of a -40 dBm tone after calibration, whole circuit | at least 10 dB | 10.16 dB | ss_hot | 12.58 dB | schematic, RF model | met (tt: 11.62 dB) |
+| Enable to done | at most 4 us | 3.2475 us | every corner and seed | | schematic, RF model | met |
+| Power at tt after calibration | at most 10 mW | 8.32 mW | tt | | schematic, RF model | met |
+| Parked code within 1 LSB of the model's best | at most 1 LSB | | | | | pending, whole does not print the model's best code yet |
+| Model IIP3 against transistors at tt | within 3 dB | 2.38 dB | tt | | model and schematic, RF model | met (model 9.59 dBm, transistors 11.96 dBm at code 26) |
+| Stretch: IIP3 at tt | at least 0 dBm | 11.96 dBm | tt | | schematic, RF model | met |
+| Stretch: NF at tt | at most 3.5 dB | 2.43 dB | tt | | schematic, RF model | met |
 
-In the tracking study (`make study`, transistor two-tone sweeps over every code) the calibration parked 1 code from the best-IIP3 code at tt and 27 C, and 9 to 15 codes away at -40 and 125 C and at ss and ff, and the four fixed mismatch seeds of the sign-off run move the parked code by up to 9 codes. The aux is too weak to cancel the folded branch's IM3, so IIP3 moves little with the code. The Calibration note (Tracking study) and the Design review (cases C1 and C3) give the figures. Everything not yet met or built is listed in signoff/pending.
+The technique works at tt: the whole circuit parks on code 26, where both IM3 sidebands nearly cancel (c = +0.006+0.043j and -0.001-0.024j V^-2 against +0.256-0.008j and +0.213-0.127j with the aux's gate at 0 V), for 0.22 dB of gain. A transistor two-tone sweep over all 32 codes at tt puts the best IIP3 at code 26 too, with a single maximum. At the other corners the calibration does not yet follow the null: the depth at the parked code is +4.70 dB at ff_cold, +2.65 dB at ff_hot, and -2.69 and -1.51 dB at ss_cold and ss_hot, where the parked code over-cancels. The four fixed mismatch seeds move the parked code by -2 to +2 codes from the nominal one at every corner. The note on IM3 cancellation gives the decomposition, the attempts, the model against the transistors and the step check. Everything not yet met or built is listed in signoff/pending.
 
 ## Run times
 
 | Run | Time | Source |
 |---|---|---|
-| One whole-circuit run (calibration and tone) at tt | 109 to 111 s of ngspice analysis time, on one thread | `signoff sim signoff/kayfold.toml whole --corner tt`, nominal and four seeds, 2026-12-23 |
-| CI, `.ci/run` in a clean clone, sign-off run included | 9 min 22 s wall, 66 min of CPU, on 8 cores | `time bash .ci/run` with an empty HOME, 2026-12-23 |
-| Tracking study, 5 conditions of 32 two-tone runs | about 27 min wall on 8 cores shared with the sign-off run | `make study`, 2026-12-23 |
+| One whole-circuit run (calibration and tone) on the RF model | 273 to 376 s of ngspice analysis time, on one thread, with eight runs sharing 8 cores | the whole bench's analysis_s in the sign-off run of 2026-12-24, every corner and seed |
+| One two-tone run of kayfold_analog at 1 ps on the RF model | about 2 min on one thread | iip3 bench at tt, 2026-12-24 |
+| Model bench at tt (calibration, fit deck, three two-tone runs) | 23 min wall with seven other runs on 8 cores | `signoff sim signoff/kayfold.toml model --corner tt`, 2026-12-24 |
+| CI, `.ci/run` in a clean clone, sign-off run included | 43 min 25 s wall, 215 min of CPU, on 8 cores | `time bash .ci/run` with an empty HOME, 2026-12-24 |
+| Transistor two-tone sweep over 32 codes at tt | about 30 min wall with four workers | `STUDY_WORKERS=4 signoff sim benches/study/study.toml study --corner tt_27`, 2026-12-24 |
+
+CI runs past the 30 minutes it aims at. The model bench is its longest single path, and the three two-tone runs of the whole circuit per corner in the iip3 bench are most of its CPU time.
 
 ## Blocks
 
