@@ -24,13 +24,14 @@ RELTOL = 1e-4
 # M1 through iref (vb1, then its gate through Rb1), vdd_rf (its drain) and a current
 # into s1 (its source against the body), 10 mA a volt; M2 through vdd_rf (x against vb2)
 # and a current into y (its drain), 1 mA a volt; the aux's law past the window's ends
-# through a current into its gate, 1 uA a volt
+# through a current into its gate, 1 uA a volt, at three levels of vdd_rf for its drain
 M1_SWEEP = "iref 20u 100u 5u vrf {low:.6g} {high:.6g} 0.015"
 M1_SPAN = 0.06
 M1_SHIFTS = [-3, -1.5, 0, 1.5, 3]
 M2_SWEEP = "vrf {low:.6g} {high:.6g} 0.01 vshift_y -2.4 4.8 0.4"
 M2_SPAN = 0.08
-AUX_SWEEP = "vshift_aux -4 4 0.1"
+AUX_SWEEP = "vshift_aux -4 4 0.1 vrf {low:.6g} {high:.6g} 0.03"
+AUX_SPAN = 0.03
 
 # injections of the nonlinear currents, each in parallel with a device's channel
 INJECTIONS = {"m1": ("x", "s1"), "m2": ("x", "y"), "aux": ("x", "vss")}
@@ -167,7 +168,7 @@ def code_steps(code, vdd, probes, sweeps):
         steps.append(f"wrdata m2_{code}.txt {' '.join(STATE)}")
         steps.append("destroy all")
 
-        steps.append("dc " + AUX_SWEEP)
+        steps.append("dc " + AUX_SWEEP.format(low=vdd - AUX_SPAN, high=vdd + AUX_SPAN))
         steps.append(f"wrdata aux_{code}.txt {' '.join(STATE)}")
         steps.append("destroy all")
 

@@ -364,18 +364,20 @@ The nonlinear elements are:
      - Law
      - From
    * - M1
-     - polynomial of degree 4 in vgs, vds and vsb
+     - polynomial of degree 5 in vgs, vds and vsb, with the powers of vds
+       and vsb held to 3 and 2
      - an in-circuit sweep of iref, vdd_rf and a DC current into s1
    * - M1's gate charge
-     - q = Q2 v^2 + Q3 v^3, current j w q at each product
+     - q = Q2 v^2 + Q3 v^3 + Q4 v^4, current j w q at each product
      - Cgg of one M1 unit at M1's bias, at nine offsets of +-40 mV
    * - M2
      - polynomial of degree 4 in vsg and vsd
      - a sweep of vdd_rf and a DC current into y
    * - aux bank
-     - its measured I(vg), exp of a spline of ln I, over the whole swing
-     - a sweep of a current into its gate, checked at every code's
-       operating point
+     - its measured I(vg), exp of a spline of ln I, over the whole swing,
+       read at vg + sigma vd with sigma its DIBL factor (drain on x)
+     - a sweep of a current into its gate at three levels of vdd_rf,
+       checked at every code's operating point
 
 With two-sided Fourier coefficients over the tones' phases, the first-order
 voltages are v1 = H(source, k, f) E/2 at f1 and f2. Each element's
@@ -397,10 +399,23 @@ The aux's local exponential, I0 exp(vg / n Ut), gives the Bessel products
 law. It agrees at the bottom of the window but overstates the IM3 about
 twice at its top, where the bank leaves weak inversion.
 
+In weak inversion DIBL moves the barrier by sigma vd, so the bank carries
+I0 exp((vg + sigma vd) / n Ut) (Tsividis, Operation and Modeling of the MOS
+Transistor, section 4.7). Its drain is x, which swings about as much as its
+gate, so sigma = 0.025 at tt makes the bank's cubic term about 10% stronger.
+
+M1 was first fitted at degree 4, which read its g3 10% below a dense local
+sweep of one unit (0.146 against 0.161 to 0.164 A/V^3), and the native IM3
+with it. At degree 5 the in-circuit fit gives 0.163. Without caps on the
+powers of vds and vsb the higher degrees fitted noise, because the sweep sets
+vsb by five source shifts only.
+
 Left out: the nonlinear charges other than M1's gate (M2's Cgs, the
-junctions at x and y, the aux's gate), the aux's drain voltage and M4. M1 and
-M2 are swept at the middle code only, since their currents move by under
-0.5% over the codes. The laws are applied quasi-statically, since an M1 unit
+junctions at x and y, the aux's gate) and M4. Added one at a time to the
+model at tt, the charges at x and y moved IIP3 by at most 0.6 dB near the
+null and the best code by at most one; the aux's gate charge and M4 were not
+tried. M1 and M2 are swept at the middle code only, since their currents
+move by under 0.5% over the codes. The laws are applied quasi-statically, since an M1 unit
 driven by ideal tones at 5.2 GHz gave its DC polynomial's IM3 within 1.2
 degrees and 0.5%.
 

@@ -165,3 +165,13 @@ Two-tone step at a deep null
 Duplicate transient runs
   With ``.meas`` cards in the netlist and ``tran`` in ``.control``, ngspice ran
   the transient twice. Measures now live in the control section.
+
+Model null two codes low
+  The model put its best code at 24 at tt against the transistors' 26, and
+  read the native IM3 about 14% small at the bottom of the window. M1's
+  degree-4 fit gave its g3 10% below a dense local sweep of one unit, and the
+  aux's drain, which swings with x, was left out. M1 is now fitted at degree
+  5 with capped vds and vsb powers, and the aux law carries its DIBL factor.
+  The model's native IM3 then agrees within 0.5 dB at code 0, but its best
+  code moved to 28, two codes above the transistors', with a quadrature
+  offset on both sidebands that no term tried so far explains.

@@ -94,6 +94,7 @@ class Polynomial:
     controls: tuple
     current: float
     terms: dict
+    drive: str = None
 
     @classmethod
     def single(cls, control, current, g1, g2, g3):
@@ -207,14 +208,21 @@ class Curve:
     The aux leaves weak inversion at the window's top, where the exponential with the
     local slope overstates its IM3 (about twice at 107 uA), so the model uses the law it
     measured over the whole swing. Deep in weak inversion this is the Bessel product.
+
+    With a drain control the law is read at vg + sigma vd. In weak inversion DIBL moves
+    the barrier by sigma vd, so I = I0 exp((vg + sigma vd) / nUt) (Tsividis, "Operation and
+    Modeling of the MOS Transistor", section 4.7), and the aux's drain is on x, which swings
+    about as much as its gate.
     """
     law: object
     bias: float
     control: str = "aux.vgs"
+    drain: str = None
+    dibl: float = 0.0
 
     @property
     def controls(self):
-        return (self.control,)
+        return (self.control,) if self.drain is None else (self.control, self.drain)
 
     @property
     def current(self):
@@ -226,10 +234,15 @@ class Curve:
     def _swing(self, first):
         a, b = first[self.control]
         reach = 2 * (abs(a) + abs(b))
+        v = swing(a, b)
+        if self.drain is not None:
+            c, d = first[self.drain]
+            reach += 2 * abs(self.dibl) * (abs(c) + abs(d))
+            v = v + self.dibl * swing(c, d)
         if not (self.law.low <= self.bias - reach and self.bias + reach <= self.law.high):
             raise ModelError(f"the aux swing {self.bias:.3f} +- {reach:.3f} V leaves its measured law "
                              f"({self.law.low:.3f} to {self.law.high:.3f} V)")
-        return swing(a, b)
+        return v
 
     def mixing(self, first, index):
         v = self._swing(first)
@@ -237,13 +250,15 @@ class Curve:
 
     def slope(self, first, index, control):
         v = self._swing(first)
-        return fourier(self.law.slope(self.bias + v) - self.gm(), index)
+        weight = self.dibl if control == self.drain else 1.0
+        return weight * fourier(self.law.slope(self.bias + v) - self.gm(), index)
 
     def third(self, first, target, second):
         return third_order(self, first, target, second)
 
     def mean_rise(self, a, b):
-        v = self._swing({self.control: (a, b)})
+        """Mean current under the gate's swing alone over the quiescent current."""
+        v = Curve(self.law, self.bias, self.control)._swing({self.control: (a, b)})
         return float(np.mean(self.law(self.bias + v)) / self.current)
 
 
@@ -278,18 +293,31 @@ class Network:
     or of 'out' to a unit excitation: 'source' (open-circuit volts behind 50 ohm), a
     device's injection (amperes, drain to source, or gate to source for M1's gate charge)
     or a coil's series source (volts). Negative frequencies are conjugates.
+
+    combinations names an injection that the deck does not drive as a sum of those it
+    does: a current from y to ground is the one from x to ground less the one from x to y.
     """
 
-    def __init__(self, transfer):
+    def __init__(self, transfer, combinations=None):
         self._transfer = transfer
+        self._combinations = combinations or {}
 
     def __call__(self, drive, probe, index):
         f = frequency(index)
-        value = self._transfer(drive, probe, abs(f))
+        if drive in self._combinations:
+            value = sum(weight * self._transfer(base, probe, abs(f))
+                        for base, weight in self._combinations[drive].items())
+        else:
+            value = self._transfer(drive, probe, abs(f))
         return np.conj(value) if f < 0 else value
 
 
 # two-tone analysis
+
+def injection(name, device):
+    """The network drive that carries a device's nonlinear current: its own name unless it says otherwise."""
+    return getattr(device, "drive", None) or name
+
 
 def two_tone(network, devices, tone_dbm=TONE_DBM):
     """Output and IM3 phasors of each sideband by the nonlinear current method, to third order.
@@ -313,7 +341,8 @@ def two_tone(network, devices, tone_dbm=TONE_DBM):
     for index in SECOND:
         currents = {drive: device.mixing(first, index) for drive, device in devices.items()}
         for name in controls:
-            value = sum(network(drive, name, index) * currents[drive] for drive in devices)
+            value = sum(network(injection(drive, devices[drive]), name, index) * currents[drive]
+                        for drive in devices)
             second[name, index] = value
             if index != (0, 0):
                 second[name, (-index[0], -index[1])] = np.conj(value)
@@ -323,7 +352,7 @@ def two_tone(network, devices, tone_dbm=TONE_DBM):
     for target in (LOW, HIGH, (1, 0), (0, 1)):
         total = 0.0
         for drive, device in devices.items():
-            total += network(drive, "out", target) * device.third(first, target, second)
+            total += network(injection(drive, device), "out", target) * device.third(first, target, second)
         output[target] = total
     output[(1, 0)] += network("source", "out", (1, 0)) * half
     output[(0, 1)] += network("source", "out", (0, 1)) * half
@@ -397,11 +426,12 @@ def noise_figure_db(network, devices, coils, celsius, n_ut, gate=None):
 
 # fits
 
-def fit_polynomial(controls, voltages, current, center, degree):
+def fit_polynomial(controls, voltages, current, center, degree, limits=None):
     """Least-squares polynomial of i in the controlling voltages' offsets from center.
 
     Every monomial up to the total degree is fitted, on offsets scaled to the sweep's
-    span, and the coefficients are returned as a Polynomial around center.
+    span, and the coefficients are returned as a Polynomial around center. limits caps
+    the power of each control, for one that the sweep moves over few distinct values.
     """
     voltages = [np.asarray(v, dtype=float) for v in voltages]
     current = np.asarray(current, dtype=float)
@@ -415,16 +445,20 @@ def fit_polynomial(controls, voltages, current, center, degree):
     if not np.all(np.isfinite(current)):
         raise ModelError("the current holds a NaN or an infinity")
 
-    powers = [p for p in np.ndindex(*(degree + 1,) * len(controls)) if sum(p) <= degree]
+    limits = limits or (degree,) * len(controls)
+    if len(limits) != len(controls):
+        raise ModelError("one power limit is needed for each control")
+    powers = [p for p in np.ndindex(*(degree + 1,) * len(controls))
+              if sum(p) <= degree and all(q <= limit for q, limit in zip(p, limits))]
     if len(current) < 2 * len(powers):
         raise ModelError(f"{len(current)} points are too few for {len(powers)} terms")
     offsets, spans = [], []
-    for name, voltage, middle in zip(controls, voltages, center):
+    for name, voltage, middle, limit in zip(controls, voltages, center, limits):
         if not voltage.min() < middle < voltage.max():
             raise ModelError(f"the {name} operating point {middle:.4f} V lies outside its sweep")
         span = max(middle - voltage.min(), voltage.max() - middle)
-        if len(np.unique(np.round((voltage - middle) / span, 6))) <= degree:
-            raise ModelError(f"the {name} sweep has too few distinct points for degree {degree}")
+        if len(np.unique(np.round((voltage - middle) / span, 6))) <= limit:
+            raise ModelError(f"the {name} sweep has too few distinct points for degree {limit}")
         offsets.append((voltage - middle) / span)
         spans.append(span)
     matrix = np.stack([np.prod([o ** q for o, q in zip(offsets, p)], axis=0) for p in powers], axis=1)
@@ -469,6 +503,8 @@ PROBES = {
     "m2.vsg": ("v(x)", "v(xdut.vb2)"),
     "m2.vsd": ("v(x)", "v(xdut.y)"),
     "aux.vgs": ("v(xdut.xcore.auxg)", None),
+    "x": ("v(x)", None),
+    "y": ("v(xdut.y)", None),
 }
 
 
@@ -494,6 +530,12 @@ AUX_SHIFT_SIEMENS = 1e-6
 # the M2 sweep shifts y with a current into it, 1 mA a volt of v(shift_y)
 Y_SHIFT_SIEMENS = 1e-3
 DEGREE = 4
+# M1 at degree 4 read its g3 10% low against a local sweep of one unit, and the native
+# IM3 with it. Degree 5 meets the unit within 1%. The powers of vds and vsb are capped,
+# because the sweep sets vsb by five shifts only and higher powers there fitted noise.
+M1_DEGREE = 5
+M1_LIMITS = (5, 3, 2)
+M2_DEGREE = 4
 
 
 def read_columns(path):
@@ -600,12 +642,12 @@ def read_fit(folder, codes, coils, units, offsets, shifts):
     # M1 and M2 from their sweeps at one code
     middle = sweep_code(codes)
     m1 = fit_sweep([folder / f"m1_{middle}_{index}.txt" for index in range(shifts)], states[middle],
-                   ("m1.vgs", "m1.vds", "m1.vsb"), OP_CURRENTS["m1"])
+                   ("m1.vgs", "m1.vds", "m1.vsb"), OP_CURRENTS["m1"], degree=M1_DEGREE, limits=M1_LIMITS)
     m2 = fit_sweep([folder / f"m2_{middle}.txt"], states[middle], ("m2.vsg", "m2.vsd"), OP_CURRENTS["m2"],
-                   shifted=True)
+                   shifted=True, degree=M2_DEGREE)
 
     gate_charge, gate_input = fit_gate_charge(folder, offsets, units)
-    law = fit_aux_law(folder / f"aux_{middle}.txt")
+    law, dibl = fit_aux_law(folder / f"aux_{middle}.txt", states[middle])
 
     fits = []
     for position, code in enumerate(codes):
@@ -613,25 +655,48 @@ def read_fit(folder, codes, coils, units, offsets, shifts):
         if abs(law(gate[position]) / aux[position] - 1) > 0.05:
             raise ModelError(f"the aux law gives {law(gate[position]) * 1e6:.2f} uA at code {code}, "
                              f"the operating point {aux[position] * 1e6:.2f} uA")
-        devices = {"m1": m1, "m2": m2, "aux": Curve(law, gate[position]), "gate": gate_charge}
+        devices = {"m1": m1, "m2": m2, "aux": Curve(law, gate[position], drain="x", dibl=dibl),
+                   "gate": gate_charge}
         network = read_network(folder, code, ["source", *DEVICES, *coils])
         fits.append(CodeFit(code, states[code], devices, network, coils, local, gate_input))
     return fits
 
 
-def fit_aux_law(path):
-    """The aux's current against its gate voltage, from the sweep of a current into its gate."""
+def fit_aux_law(path, state):
+    """The aux's current against its gate voltage, and its DIBL factor, from the sweep of a current into its gate.
+
+    The sweep runs at three levels of vdd_rf, which move x and with it the aux's drain.
+    The law is read at the operating point's level, and the DIBL factor is
+    sigma = (d ln I / d vd) / (d ln I / d vg) at the operating point's gate voltage.
+    """
     columns = read_columns(path)
     gate = _column(columns, "v(xdut.xcore.auxg)", path)
+    drain = _column(columns, "v(x)", path)
+    supply = _column(columns, "v(vdd_rf)", path)
     current = (_column(columns, OP_CURRENTS["ld"], path) - _column(columns, OP_CURRENTS["m1"], path)
                - _column(columns, OP_CURRENTS["m2"], path))
-    return Law(gate, current)
+    levels = np.unique(np.round(supply, 6))
+    if len(levels) != 3:
+        raise ModelError(f"{path}: the aux sweep has {len(levels)} vdd_rf levels, not three")
+    if not abs(levels[1] - state["v(vdd_rf)"]) < 1e-6:
+        raise ModelError(f"{path}: the aux sweep's middle level is not the operating point's vdd_rf")
+    laws, drains = [], []
+    for level in levels:
+        rows = np.abs(supply - level) < 1e-6
+        laws.append(Law(gate[rows], current[rows]))
+        drains.append(float(np.mean(drain[rows])))
+    law, bias = laws[1], state["v(xdut.xcore.auxg)"]
+    slope = np.polyfit(drains, [float(np.log(item(bias))) for item in laws], 1)[0]
+    dibl = float(slope / law._spline(bias, 1))
+    if not 0 <= dibl < 0.2:
+        raise ModelError(f"{path}: the aux's DIBL factor {dibl:.4f} lies outside [0, 0.2)")
+    return law, dibl
 
 
 def fit_gate_charge(folder, offsets, units):
     """M1's nonlinear gate charge from one unit's capacitance C(v) = Im(y11) / w at the offsets.
 
-    With C = c0 + c1 v + c2 v^2 + c3 v^3 the charge is c0 v + c1 v^2 / 2 + c2 v^3 / 3;
+    With C = c0 + c1 v + c2 v^2 + c3 v^3 the charge is c0 v + c1 v^2 / 2 + c2 v^3 / 3 + c3 v^4 / 4;
     the linear part is in the network, and the count of units scales the rest.
     """
     if len(offsets) < 6:
@@ -649,13 +714,14 @@ def fit_gate_charge(folder, offsets, units):
     if not all(value > 0 for value in capacitance):
         raise ModelError("the M1 unit's gate capacitance is not positive")
     fit = fit_polynomial(("m1.vgs",), [np.asarray(offsets)], np.asarray(capacitance), [0.0], 3)
-    terms = {(2,): units * fit.terms[(1,)] / 2, (3,): units * fit.terms[(2,)] / 3}
+    terms = {(2,): units * fit.terms[(1,)] / 2, (3,): units * fit.terms[(2,)] / 3,
+             (4,): units * fit.terms[(3,)] / 4}
     middle = int(np.argmin(np.abs(np.asarray(offsets))))
     gate = (impedance[middle].real / units, capacitance[middle] * units)
     return Charge(("m1.vgs",), 0.0, terms), gate
 
 
-def fit_sweep(paths, state, controls, current_name, shifted=False):
+def fit_sweep(paths, state, controls, current_name, shifted=False, degree=DEGREE, limits=None):
     """A device's polynomial from its sweep tables, around the operating point in state.
 
     M1's current is read in Ls, so the current into s1 that shifts its source is
@@ -673,7 +739,8 @@ def fit_sweep(paths, state, controls, current_name, shifted=False):
         for column, name in zip(voltages, controls):
             column.append(_probe(columns, name, path))
     center = [_probe(state, name, "the operating point") for name in controls]
-    return fit_polynomial(controls, [np.concatenate(v) for v in voltages], np.concatenate(currents), center, DEGREE)
+    return fit_polynomial(controls, [np.concatenate(v) for v in voltages], np.concatenate(currents), center, degree,
+                          limits)
 
 
 def _check_coils(state, coils):

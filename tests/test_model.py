@@ -118,6 +118,87 @@ def test_measured_exponential_law_gives_the_bessel_product():
     assert curve["tone1"] == pytest.approx(bessel["tone1"], rel=1e-6)
 
 
+def test_drain_modulated_exponential_is_the_bessel_product_of_the_barrier_swing():
+    # i = I exp((vg + sigma vd) / nUt): the barrier swings by a + sigma c at each tone
+    current, n_ut, sigma = 20e-6, 0.036, 0.08
+    voltage = np.linspace(0.1, 0.5, 401)
+    law = model.Law(voltage, current * np.exp((voltage - 0.3) / n_ut))
+    curve = model.Curve(law, 0.3, "gate", drain="drain", dibl=sigma)
+    gate, drain = 0.011 * np.exp(0.4j), 0.014 * np.exp(1.5j)
+    first = {"gate": (gate, gate), "drain": (drain, drain)}
+    barrier = gate + sigma * drain
+    alpha = 2 * abs(barrier) / n_ut
+    expected = current * iv(2, alpha) * iv(1, alpha) * np.exp(1j * np.angle(barrier))
+    assert curve.mixing(first, model.LOW) == pytest.approx(expected, rel=1e-6)
+    assert curve.controls == ("gate", "drain")
+    # the drain's slope is sigma times the gate's
+    assert curve.slope(first, (1, 0), "drain") == pytest.approx(sigma * curve.slope(first, (1, 0), "gate"), rel=1e-12)
+    # without DIBL the drain does nothing
+    plain = model.Curve(law, 0.3, "gate", drain="drain", dibl=0.0)
+    alpha = 2 * abs(gate) / n_ut
+    assert plain.mixing(first, model.LOW) == pytest.approx(
+        current * iv(2, alpha) * iv(1, alpha) * np.exp(1j * np.angle(gate)), rel=1e-6)
+
+
+def aux_sweep(path, sigma, levels=(1.17, 1.2, 1.23)):
+    """An aux sweep table whose current is I0 exp((vg + sigma vx) / nUt), x 18 mV below vdd_rf."""
+    names = ["v-sweep", "i(l.xdut.xld.l1)", "i(l.xdut.xls.l1)", "i(l.xdut.xlo.l1)", "v(vdd_rf)", "v(x)",
+             "v(xdut.xcore.auxg)"]
+    rows = []
+    for level in levels:
+        for gate in np.linspace(0.2, 0.4, 41):
+            aux = 5e-6 * np.exp((gate - 0.3 + sigma * (level - 1.2)) / 0.036)
+            rows.append([0.0, 6.7e-3 + aux, 2.5e-3, 4.2e-3, level, level - 0.018, gate])
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("sigma", [0.0, 0.025, 0.06])
+def test_aux_law_reads_its_dibl_factor(tmp_path, sigma):
+    aux_sweep(tmp_path / "aux.txt", sigma)
+    state = {"v(vdd_rf)": 1.2, "v(xdut.xcore.auxg)": 0.31}
+    law, dibl = model.fit_aux_law(tmp_path / "aux.txt", state)
+    assert dibl == pytest.approx(sigma, abs=1e-5)
+    assert law(0.31) == pytest.approx(5e-6 * np.exp(0.01 / 0.036), rel=1e-6)
+
+
+def test_aux_law_refuses_a_sweep_without_its_drain_levels(tmp_path):
+    aux_sweep(tmp_path / "aux.txt", 0.03, levels=(1.17, 1.2))
+    with pytest.raises(model.ModelError, match="not three"):
+        model.fit_aux_law(tmp_path / "aux.txt", {"v(vdd_rf)": 1.2, "v(xdut.xcore.auxg)": 0.31})
+    aux_sweep(tmp_path / "aux.txt", 0.03, levels=(1.1, 1.13, 1.16))
+    with pytest.raises(model.ModelError, match="middle level"):
+        model.fit_aux_law(tmp_path / "aux.txt", {"v(vdd_rf)": 1.2, "v(xdut.xcore.auxg)": 0.31})
+    aux_sweep(tmp_path / "aux.txt", -0.05)
+    with pytest.raises(model.ModelError, match="DIBL factor"):
+        model.fit_aux_law(tmp_path / "aux.txt", {"v(vdd_rf)": 1.2, "v(xdut.xcore.auxg)": 0.31})
+    text = (tmp_path / "aux.txt").read_text().replace("v(x) ", "v(y) ")
+    (tmp_path / "aux.txt").write_text(text)
+    with pytest.raises(model.ModelError, match="no column v\\(x\\)"):
+        model.fit_aux_law(tmp_path / "aux.txt", {"v(vdd_rf)": 1.2, "v(xdut.xcore.auxg)": 0.31})
+
+
+def test_quartic_charge_current_is_j_w_times_its_charge_product():
+    # q = Q4 v^4 holds even products only: at 2f1 it is Q4 (4 a^2 |a|^2 + 12 a^2 |b|^2)
+    charge = model.Charge(("dev",), 0.0, {(4,): 2.6e-13})
+    a, b = 0.013j, 0.012j
+    first = {"dev": (a, b)}
+    product = 2.6e-13 * (4 * a ** 2 * abs(a) ** 2 + 12 * a ** 2 * abs(b) ** 2)
+    assert charge.mixing(first, (2, 0)) == pytest.approx(2j * math.pi * 10.4e9 * product, rel=1e-9)
+    assert abs(charge.mixing(first, model.LOW)) < 1e-12 * abs(charge.mixing(first, (2, 0)))
+
+
+def test_combined_injection_is_the_sum_of_its_drives():
+    def transfer(drive, probe, f):
+        return {"aux": 3.0 + 1.0j, "m2": 1.0 - 2.0j}[drive] * f / 1e9
+
+    network = model.Network(transfer, {"y": {"aux": 1.0, "m2": -1.0}})
+    assert network("y", "out", (1, 0)) == pytest.approx((2.0 + 3.0j) * 5.2)
+    assert network("y", "out", (-1, 0)) == pytest.approx((2.0 - 3.0j) * 5.2)
+    with pytest.raises(KeyError):
+        network("z", "out", (1, 0))
+
+
 def test_law_refuses_a_swing_past_its_ends():
     voltage = np.linspace(0.25, 0.36, 32)
     law = model.Law(voltage, 5e-6 * np.exp((voltage - 0.25) / 0.036))
