@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/kayfold.toml
 
-.PHONY: all whole tables rtl search pytest signoff test study decompose clean
+.PHONY: all whole tables rtl search pytest signoff test study decompose law law_check crossings clean
 
 all: whole
 
@@ -45,6 +45,22 @@ study: rtl
 decompose: rtl
 	$(SIGNOFF) sim -j 1 benches/decompose/decompose.toml decompose
 	$(PYTHON) benches/decompose/table.py
+
+# the reference law: the model's best code and the trip point at every condition of law.toml
+law: rtl
+	$(SIGNOFF) sim -j 4 --out build/law/law benches/law/law.toml law
+	$(SIGNOFF) sim -j 4 --out build/law/trip benches/law/law.toml trip
+	$(PYTHON) benches/law/table.py
+
+# the law's check on transistors: two-tone sweeps at a cold, a hot and a process point
+law_check: rtl
+	for corner in tt_m40 tt_125 ff_cold; do \
+	  SWEEP_WORKERS=2 $(SIGNOFF) sim -j 1 --out build/law/sweep_$$corner --corner $$corner benches/law/law.toml sweep || exit 1; \
+	done
+
+# each block's shortest bench at the crossings of process, supply, temperature and passives
+crossings: rtl
+	$(SIGNOFF) sim -j 4 --out build/crossings benches/crossings/crossings.toml core_sp core_noise cal_dac cal_replica cal_comp cal_settle sar_cosim trip
 
 clean:
 	rm -rf build

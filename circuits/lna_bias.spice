@@ -26,6 +26,9 @@ XMn2 vb2 vb1 vss vss sg13_lv_nmos w=7u l=0.13u ng=1
 XRd vdd pd2 vss rppd w=1u l=1.05u
 XMp2 vb2 vb2 pd2 vdd sg13_lv_pmos w=5u l=0.13u ng=1
 
-* replica reference sink
-XMn3 ithr vb1 vss vss sg13_lv_nmos w=7.8u l=0.13u ng=1
+* replica reference, 112 uA sourced from pref, flat with iref
+* The reference's temperature law is the ratio of R_ref (rsil) to R_rep (rhigh) in aux_replica.
+* The same length as Mp0 so that the ratio tracks over the corners. The long sink that mirrors it
+* sits in aux_replica behind rep_en, so that it draws nothing after calibration.
+XMpthr ithr pref vdd vdd sg13_lv_pmos w=11.2u l=0.5u ng=2
 .ends lna_bias

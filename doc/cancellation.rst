@@ -422,63 +422,64 @@ degrees and 0.5%.
 The model against the transistors
 ---------------------------------
 
-The model bench (``signoff sim signoff/kayfold.toml model --corner tt``,
-2026-12-24) calibrates the whole circuit, fits the model at the same corner
-and seed, and compares it with the transistor two-tone at the parked code.
-The transistor sweep over all 32 codes (``STUDY_WORKERS=4 signoff sim
-benches/study/study.toml study --corner tt_27``, 2026-12-24, 1 ps) ran on the
-same circuits. IIP3 is the worse sideband's.
+The model column is the degree-5 model with the aux's drain control, from
+the law bench at tt (``signoff sim benches/law/law.toml law``, 2026-12-24),
+which fits the model at the corner as the model bench does. The transistor
+column is the sweep over all 32 codes (``STUDY_WORKERS=4 signoff sim
+benches/study/study.toml study --corner tt_27``, 2026-12-24, 1 ps), on the
+same core. IIP3 is the worse sideband's.
 
-==== ========= ======== =========== ========== =========== ======= ============= =====
-Code Aux gate  Aux (uA) Model       Bessel     Transistors Model - Gain, model   NF,
-     (V)                (dBm)       form (dBm) (dBm)       trans.  / trans. (dB) model
-==== ========= ======== =========== ========== =========== ======= ============= =====
-0    0.2135    4.06     5.74        5.74       4.60        +1.14   11.92 / 11.92 2.07
-1    0.2170    4.47     5.79        5.80       4.65        +1.14   11.92 / 11.92 2.07
-2    0.2204    4.92     5.86        5.86       4.71        +1.15   11.91 / 11.91 2.07
-3    0.2238    5.41     5.93        5.93       4.78        +1.15   11.91 / 11.91 2.07
-4    0.2272    5.96     6.01        6.02       4.85        +1.16   11.91 / 11.91 2.08
-5    0.2307    6.56     6.10        6.11       4.94        +1.16   11.91 / 11.91 2.08
-6    0.2341    7.22     6.20        6.21       5.03        +1.17   11.90 / 11.90 2.08
-7    0.2375    7.95     6.31        6.32       5.14        +1.17   11.90 / 11.90 2.08
-8    0.2409    8.74     6.43        6.45       5.25        +1.18   11.90 / 11.90 2.08
-9    0.2444    9.63     6.56        6.60       5.38        +1.18   11.89 / 11.89 2.08
-10   0.2478    10.59    6.72        6.76       5.52        +1.20   11.89 / 11.89 2.08
-11   0.2512    11.66    6.89        6.94       5.68        +1.21   11.88 / 11.88 2.08
-12   0.2546    12.83    7.08        7.15       5.86        +1.22   11.88 / 11.88 2.08
-13   0.2581    14.12    7.29        7.38       6.07        +1.22   11.87 / 11.87 2.09
-14   0.2615    15.54    7.53        7.65       6.29        +1.24   11.87 / 11.87 2.09
-15   0.2649    17.10    7.80        7.95       6.55        +1.25   11.86 / 11.86 2.09
-16   0.2683    18.81    8.10        8.30       6.84        +1.26   11.85 / 11.85 2.09
-17   0.2718    20.70    8.44        8.70       7.17        +1.27   11.84 / 11.84 2.09
-18   0.2752    22.77    8.82        9.15       7.55        +1.27   11.83 / 11.83 2.10
-19   0.2786    25.05    9.25        9.64       7.99        +1.26   11.82 / 11.82 2.10
-20   0.2820    27.55    9.71        10.17      8.49        +1.22   11.81 / 11.81 2.10
-21   0.2855    30.30    10.19       10.66      9.06        +1.13   11.80 / 11.80 2.11
-22   0.2889    33.31    10.65       11.00      9.71        +0.94   11.79 / 11.78 2.11
-23   0.2923    36.62    11.02       10.80      10.44       +0.58   11.77 / 11.77 2.12
-24   0.2957    40.26    11.19       9.67       11.19       +0.00   11.76 / 11.75 2.12
-25   0.2992    44.24    10.45       8.70       11.79       -1.34   11.74 / 11.73 2.13
-26   0.3026    48.61    9.59        7.84       11.96       -2.37   11.72 / 11.71 2.13
-27   0.3060    53.40    8.84        7.08       11.62       -2.78   11.70 / 11.69 2.14
-28   0.3094    58.64    8.20        6.41       10.95       -2.75   11.68 / 11.67 2.15
-29   0.3129    64.39    7.65        5.80       10.19       -2.54   11.66 / 11.65 2.16
-30   0.3163    70.67    7.17        5.24       9.50        -2.33   11.63 / 11.62 2.16
-31   0.3197    77.54    6.77        4.72       8.89        -2.12   11.60 / 11.59 2.17
-==== ========= ======== =========== ========== =========== ======= ============= =====
+==== ======== =========== ================= ============== =========================
+Code Aux (uA) Model (dBm) Transistors (dBm) Model - trans. Gain, model / trans. (dB)
+==== ======== =========== ================= ============== =========================
+0    4.06     4.10        4.60              -0.50          11.92 / 11.92
+1    4.47     4.15        4.65              -0.50          11.92 / 11.92
+2    4.92     4.20        4.71              -0.51          11.91 / 11.91
+3    5.41     4.25        4.78              -0.53          11.91 / 11.91
+4    5.96     4.32        4.85              -0.53          11.91 / 11.91
+5    6.56     4.39        4.94              -0.55          11.91 / 11.91
+6    7.22     4.46        5.03              -0.57          11.90 / 11.90
+7    7.95     4.55        5.14              -0.59          11.90 / 11.90
+8    8.74     4.64        5.25              -0.61          11.90 / 11.90
+9    9.63     4.75        5.38              -0.63          11.89 / 11.89
+10   10.59    4.86        5.52              -0.66          11.89 / 11.89
+11   11.66    4.99        5.68              -0.69          11.88 / 11.88
+12   12.83    5.14        5.86              -0.72          11.88 / 11.88
+13   14.12    5.30        6.07              -0.77          11.87 / 11.87
+14   15.54    5.49        6.29              -0.80          11.87 / 11.87
+15   17.10    5.69        6.55              -0.86          11.86 / 11.86
+16   18.81    5.92        6.84              -0.92          11.85 / 11.85
+17   20.70    6.18        7.17              -0.99          11.84 / 11.84
+18   22.77    6.48        7.55              -1.07          11.83 / 11.83
+19   25.05    6.81        7.99              -1.18          11.82 / 11.82
+20   27.55    7.19        8.49              -1.30          11.81 / 11.81
+21   30.30    7.64        9.06              -1.42          11.80 / 11.80
+22   33.31    8.15        9.71              -1.56          11.79 / 11.78
+23   36.62    8.75        10.44             -1.69          11.77 / 11.77
+24   40.26    9.47        11.19             -1.72          11.76 / 11.75
+25   44.24    10.33       11.79             -1.46          11.74 / 11.73
+26   48.61    11.37       11.96             -0.59          11.72 / 11.71
+27   53.40    12.59       11.62             +0.97          11.70 / 11.69
+28   58.64    13.37       10.95             +2.42          11.68 / 11.67
+29   64.39    11.88       10.19             +1.69          11.66 / 11.65
+30   70.67    10.70       9.50              +1.20          11.63 / 11.62
+31   77.54    9.78        8.89              +0.89          11.60 / 11.59
+==== ======== =========== ================= ============== =========================
 
-The transistors have exactly one maximum, at code 26 (+11.96 dBm), which is
-also the code that the whole circuit parked on at tt, and IIP3 is 0.18 and
-0.34 dB lower one code either side. The model has one maximum too, at code
-24, and it differs from the transistors by 1.1 to 2.8 dB over the window:
-about 1.1 dB high at the bottom, where the bank is weak, and low around the
-null. At the parked code it reads 9.59 dBm against 11.96 dBm, 2.38 dB, inside
-the 3 dB of the model_agreement row. On the core before the trap and gate
-network were merged in (Co 14 um, twelve units, no Rs) the same model agreed
-within 0.41 dB at every code. Where the two sidebands cancel deeply, the
+The transistors have exactly one maximum, at code 26 (+11.96 dBm), with IIP3
+0.18 and 0.34 dB lower one code either side. The model has one maximum too,
+at code 28 (+13.37 dBm), two codes high, and it differs from the transistors
+by -1.72 to +2.42 dB over the window: about 0.5 dB low at the bottom of the
+window, where the bank is weak, up to 1.7 dB low below the null and 2.4 dB
+high at its own maximum. At the transistors' best code 26 it reads
+11.37 dBm against 11.96 dBm, 0.59 dB. The degree-4 model without the drain
+control, which this one replaced, put its maximum at code 24 and read
+9.59 dBm at code 26, 2.38 dB low. Where the two sidebands cancel deeply, the
 residue is a small difference of large terms, and the terms the model leaves
 out (M2's gate charge, the junctions at x and y) weigh more. The transistor
-figure itself moves by 0.94 dB with the step there (next section).
+figure itself moves by 0.94 dB with the step there (next section). The
+calibration aims at the model's best code, as cal_code defines it; at tt that
+costs 1.0 dB of transistor IIP3 against code 26 (calibration note).
 
 Step check
 ----------

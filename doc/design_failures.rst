@@ -175,3 +175,18 @@ Model null two codes low
   The model's native IM3 then agrees within 0.5 dB at code 0, but its best
   code moved to 28, two codes above the transistors', with a quadrature
   offset on both sidebands that no term tried so far explains.
+
+Reference mirror out of headroom at 1.08 V
+  With the reference sink in aux_replica 10 um wide at L = 4 um, its diode
+  sat at 0.81 V at ss_hot, which left the bias block's PMOS source 0.27 V and
+  put it in triode: ithr fell 11% there, worth -1.7 LSB. The sink is now
+  40 um wide, and the PMOS copy stays within 2% over the five corners. The
+  sink's drain, one Vgs below vdd under its cascode, still leaves ithr 5%
+  high at 1.32 V.
+
+Law sweep stopped at its last line
+  The transistor sweep of the law check ran every third code and then the
+  codes around the best, and counted IIP3 maxima with a function that needs
+  consecutive codes, so two sweeps stopped after all their two-tone runs.
+  Their IIP3 figures were read from the two-tone records afterwards, and the
+  bench now counts maxima along the codes it ran, in order.

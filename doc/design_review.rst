@@ -264,3 +264,56 @@ Later cases
        temperature for ss_hot and a DAC step that follows n Ut for ss_cold.
      - sparam at the five corners (S21 at codes 0, 16 and 31), listed in
        the note on IM3 cancellation
+   * - C5
+     - Found in the law study: at ss_cold the native IM3 is compressive and
+       the weak-inversion aux only adds to it (the model's best code is 0,
+       0.03 dB above code 1), and at ss_hot the maximum is flat within
+       0.04 dB over codes 0 to 16. No reference law lands there while it
+       holds tt and ff, so cal_code misses at both ss corners.
+     - serious
+     - Not fixed. Three calibration paths are recorded in the calibration
+       note (Attempts at the ss corners). The remedy is in the core: a native
+       IM3 that stays expansive at 1.08 V and slow devices, or an aux that is
+       switched off where there is no null.
+     - ``make law`` table; cal_code and cal_code_mismatch, pending
+   * - C6
+     - The model's best code is two codes above the transistors' at tt (28
+       against 26) and 2.5 above at -40 C (17.5 against 15), and one below
+       at ff_cold (21 against 22). Aiming at the model's best, as cal_code
+       defines the target, costs 1.0 dB of transistor IIP3 at tt.
+     - moderate
+     - Recorded, not fixed: the model's residual quadrature offset is not
+       explained by the terms tried (note on IM3 cancellation).
+     - ``make law_check`` sweeps and the 32-code sweep at tt, calibration
+       note (The check on transistors)
+   * - C7
+     - R17 confirmed: the flat-reference replica of 24 units under a cascode
+       held its drain at 0.59 V against x at 1.18 V and carried 0.6 times
+       the aux's current at the same gate voltage.
+     - serious
+     - Fixed: 48 units with the drain at vrep through an 80 um switch, no
+       cascode, R_rep's drop about 28 mV; the drain is within 12.3 mV of x
+       at the five corners.
+     - trip bench (benches/blocks/trip.toml) at the five corners, its
+       drain_gap row
+   * - C8
+     - The law study confirms R16 at tt from -40 to 35 C (the best current
+       over (n Ut)^3 holds within 1.10 to 1.18 nA/mV^3 while the current
+       doubles), but process moves the need more: at -40 C ff needs 1.57
+       times tt's current, and at 27 C sf needs 0.56 times. A law of
+       temperature alone misses one or the other.
+     - serious
+     - R_ref in rsil and R_rep in rhigh: the trip lands within 0.02 LSB at
+       tt, 0.41 at ff_cold and on the top code at ff_hot; the misses of the
+       0.25 LSB (tt below 5 C by up to 2.7 LSB, sf by 5.8, fs by 0.002,
+       ff_cold) are listed in the calibration note and in signoff/pending.
+     - ``make law`` and ``make law_check``; pending row law_error
+   * - C9
+     - The DAC window's top lies below the null at tt from about 40 C up and
+       at ff_hot (the model's best is code 31 there), against R16's window
+       that holds the null at every corner. The calibration parks on 31,
+       which is the model's best, but the depth there is not the null's.
+     - moderate
+     - Not fixed: the window would need to grow with temperature (a DAC
+       current that rises with T keeps the LSB ratio and raises the top).
+     - ``make law`` table; pending row dac_window_hot

@@ -1,4 +1,4 @@
-comparator decisions with 1 mV inputs at both ends of the common-mode range
+comparator decisions with 1 mV inputs at both ends of the common-mode range, 10 and 60 mV below vdd
 Vsup vdd 0 {vdd}
 Vcomp_lo vdd_lo 0 {vdd}
 Vcomp_hi vdd_hi 0 {vdd}
@@ -12,14 +12,14 @@ Ren_lo en_src en_lo 100
 Ren_hi en_src en_hi 100
 
 * inputs, +1 mV and -1 mV on alternate strobes, behind the replica's resistance and filter
-Vinp_lo inp_lo_src 0 pwl(0.0n 0.6510 75.0n 0.6510 75.1n 0.6490 125.0n 0.6490 125.1n 0.6510 175.0n 0.6510 175.1n 0.6490 225.0n 0.6490 225.1n 0.6510 275.0n 0.6510 275.1n 0.6490 325.0n 0.6490 325.1n 0.6510 375.0n 0.6510 375.1n 0.6490)
-Vinn_lo inn_lo_src 0 0.65
-Vinp_hi inp_hi_src 0 pwl(0.0n 1.0510 75.0n 1.0510 75.1n 1.0490 125.0n 1.0490 125.1n 1.0510 175.0n 1.0510 175.1n 1.0490 225.0n 1.0490 225.1n 1.0510 275.0n 1.0510 275.1n 1.0490 325.0n 1.0490 325.1n 1.0510 375.0n 1.0510 375.1n 1.0490)
-Vinn_hi inn_hi_src 0 1.05
-Rinp_lo inp_lo_src inp_lo 1.4k
-Rinn_lo inn_lo_src inn_lo 1.4k
-Rinp_hi inp_hi_src inp_hi 1.4k
-Rinn_hi inn_hi_src inn_hi 1.4k
+Vinp_lo inp_lo_src inn_lo_src pwl(0.0n 0.0010 75.0n 0.0010 75.1n -0.0010 125.0n -0.0010 125.1n 0.0010 175.0n 0.0010 175.1n -0.0010 225.0n -0.0010 225.1n 0.0010 275.0n 0.0010 275.1n -0.0010 325.0n -0.0010 325.1n 0.0010 375.0n 0.0010 375.1n -0.0010)
+Vinn_lo inn_lo_src 0 {vdd - 0.06}
+Vinp_hi inp_hi_src inn_hi_src pwl(0.0n 0.0010 75.0n 0.0010 75.1n -0.0010 125.0n -0.0010 125.1n 0.0010 175.0n 0.0010 175.1n -0.0010 225.0n -0.0010 225.1n 0.0010 275.0n 0.0010 275.1n -0.0010 325.0n -0.0010 325.1n 0.0010 375.0n 0.0010 375.1n -0.0010)
+Vinn_hi inn_hi_src 0 {vdd - 0.01}
+Rinp_lo inp_lo_src inp_lo 250
+Rinn_lo inn_lo_src inn_lo 250
+Rinp_hi inp_hi_src inp_hi 250
+Rinn_hi inn_hi_src inn_hi 250
 Xcinp_lo inp_lo vdd cap_cmim w=14u l=14u
 Xcinn_lo inn_lo vdd cap_cmim w=14u l=14u
 Xcinp_hi inp_hi vdd cap_cmim w=14u l=14u

@@ -19,7 +19,7 @@ Xdac d4 d3 d2 d1 d0 idac vdac vdd 0 aux_dac
 * replica gate as the load
 Xrep vdac ithr rep_en vrep vthr vdd 0 aux_replica
 Vrepen rep_en 0 {vdd}
-Ithr ithr 0 125u
+Ithr vdd ithr 108u
 
 .control
 set num_threads=1

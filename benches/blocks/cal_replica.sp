@@ -1,12 +1,11 @@
 aux_replica outputs over the DAC codes
 Vsup vdd 0 {vdd}
-Idac vdd idac 20u
-Ithr ithr 0 125u
+Idac vdd idac 7u
 
-* bias block's sink as an NMOS mirror, used for the switched-off check where an ideal sink would force current
-Imirror vdd mirror 0
-Xmirror_in mirror mirror 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
-Xmirror_out ithr mirror 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
+* bias block's ithr source as a PMOS mirror, so that the switched-off check sees no forced current
+Imirror mirror 0 108u
+Xmirror_in mirror mirror vdd vdd sg13_lv_pmos w=11.2u l=0.5u ng=2
+Xmirror_out ithr mirror vdd vdd sg13_lv_pmos w=11.2u l=0.5u ng=2
 
 * code inputs, each a fraction of the supply set by alter
 Eb4 b4 0 vdd 0 0
@@ -32,8 +31,6 @@ let difference = vector(32)
 let reps = vector(32)
 let thrs = vector(32)
 let drains = vector(32)
-let floors = vector(32)
-let biases = vector(32)
 let supplies = vector(32)
 let pins = vector(32)
 let code = 0
@@ -60,8 +57,6 @@ while code < 32
   let reps[code] = v(vrep)
   let thrs[code] = v(vthr)
   let drains[code] = v(xrep.nrd)
-  let floors[code] = v(xrep.nfloor)
-  let biases[code] = v(xrep.vcas)
   let supplies[code] = v(vdd)
   let pins[code] = v(ithr)
   let code = code + 1
@@ -80,39 +75,46 @@ while code < 32
       let step_mv = 1000*(after - before)
       let drop_v = supplies[code] - reps[code]
       let drain_v = drains[code]
-      let cascode_vds_v = reps[code] - drains[code]
-      let above_y_v = reps[code] - 0.45
-      let vcas_v = biases[code]
-      let floor_v = floors[code]
+      let switch_mv = 1000*(reps[code] - drains[code])
       let vthr_v = thrs[code]
       let pin_v = pins[code]
     end
   end
   let code = code + 1
 end
+* a trip beyond the window's top, where the SAR parks on code 31, is extrapolated from the
+* last two codes and its levels are those at code 31
 if trip < 0
-  echo "error: vrep never falls below vthr"
-  quit 1
+  let before = difference[30]
+  let after = difference[31]
+  if after <= before
+    echo "error: vrep does not approach vthr at the window's top"
+    quit 1
+  end
+  let trip = 30 - before/(after - before)
+  let step_mv = 1000*(after - before)
+  let drop_v = supplies[31] - reps[31]
+  let drain_v = drains[31]
+  let switch_mv = 1000*(reps[31] - drains[31])
+  let vthr_v = thrs[31]
+  let pin_v = pins[31]
 end
 echo "trip_code = $&trip"
 echo "trip_drop_v = $&drop_v"
 echo "trip_step_mv_per_lsb = $&step_mv"
 echo "trip_drain_v = $&drain_v"
-echo "trip_cascode_vds_v = $&cascode_vds_v"
-echo "trip_vrep_above_y_v = $&above_y_v"
-echo "trip_vcas_v = $&vcas_v"
-echo "trip_floor_v = $&floor_v"
+echo "trip_switch_mv = $&switch_mv"
 echo "vthr_v = $&vthr_v"
 echo "ithr_pin_v = $&pin_v"
 
 * switched off
 alter een gain = 0
-alter ithr dc = 0
-alter imirror dc = 125u
 op
 let i_off_na = -1e9*i(vrepsup)
 echo "off_vrep_v = $&v(vrep)"
 echo "off_ithr_pin_v = $&v(ithr)"
+let i_ref_off_na = 1e9*abs(@n.xmirror_out.nsg13_lv_pmos[ids])
 echo "off_supply_na = $&i_off_na"
+echo "off_reference_na = $&i_ref_off_na"
 .endc
 .end

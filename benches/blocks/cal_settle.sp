@@ -1,7 +1,7 @@
 aux_dac settling after full-scale code steps, with the aux gate and replica as load
 Vsup vdd 0 {vdd}
 Idac vdd idac 7u
-Ithr ithr 0 125u
+Ithr vdd ithr 108u
 
 * code 0 to 31 at 100 ns and back at 1100 ns
 Vcode code_src 0 pwl(0 0 100n 0 100.1n {vdd} 1100n {vdd} 1100.1n 0)

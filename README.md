@@ -1,6 +1,6 @@
 # Kayfold
 
-Kayfold is a 5.2 GHz folded-cascode low-noise amplifier for the 5 GHz receiver of a wireless medical telemetry chip, on IHP SG13G2 with sg13_lv devices at 1.2 V. An NMOS common-source input with inductive degeneration drives a PMOS common-gate stage through a fold node x. A series trap tuned near the second harmonic keeps x quiet at 2f, and a lower-ratio L-C match takes y to 50 ohm, so that the core's own IM3 is expansive. A bank of weak-inversion auxiliary NMOS units on x, driven from x through a capacitor, adds a cubic term of the opposite sign for a small share of the output current. Its bias drifts with process and temperature, so a start-up calibration finds it at every power-up: a 5-bit rppd resistor-string DAC on an aux-type diode sets the aux gate, a replica of the aux bank compares its current against a reference in a StrongARM comparator, and a SystemVerilog SAR runs the search on a 20 MHz clock, parks the code and powers the comparator down. M1, M2 and the aux use the kit's RF device model (rfmode = 1), written as one instance for each gate feed. The product works from 1.08 to 1.32 V and from -40 to 125 C.
+Kayfold is a 5.2 GHz folded-cascode low-noise amplifier for the 5 GHz receiver of a wireless medical telemetry chip, on IHP SG13G2 with sg13_lv devices at 1.2 V. An NMOS common-source input with inductive degeneration drives a PMOS common-gate stage through a fold node x. A series trap tuned near the second harmonic keeps x quiet at 2f, and a lower-ratio L-C match takes y to 50 ohm, so that the core's own IM3 is expansive. A bank of weak-inversion auxiliary NMOS units on x, driven from x through a capacitor, adds a cubic term of the opposite sign for a small share of the output current. Its bias drifts with process and temperature, so a start-up calibration finds it at every power-up: a 5-bit rppd resistor-string DAC on an aux-type diode sets the aux gate, a replica of 48 aux units draws its current through an rhigh resistor, the reference draws a copy of iref through an rsil resistor, so that their ratio sets how the target follows temperature, and a StrongARM comparator behind a preamplifier compares the two drops, and a SystemVerilog SAR runs the search on a 20 MHz clock, parks the code and powers the comparator down. M1, M2 and the aux use the kit's RF device model (rfmode = 1), written as one instance for each gate feed. The product works from 1.08 to 1.32 V and from -40 to 125 C.
 
 ```
  rfin --Lg--Cin--+ M1 gate (vb1 via rhigh)        vdd_rf --Ld--+ x (fold node)
@@ -11,7 +11,7 @@ Kayfold is a 5.2 GHz folded-cascode low-noise amplifier for the 5 GHz receiver o
                                                              |                                          |
                                                              +--Cc--+ aux gate (vdac via rhigh)         +--Lo-- ybias (M4 diode)
                                                              |      |
-                                                             +------ aux drains (12 units), sources on vss
+                                                             +------ aux drains (24 units), sources on vss
 
  iref --> lna_bias --> vb1, vb2, idac --> aux_dac --> vdac --> aux gate and aux_replica
                        ithr -----------------------------------------> aux_replica --> vrep, vthr --> comparator --> sar
@@ -81,6 +81,9 @@ Two commands do all the set-up and work on a fresh machine:
 | `make search` | a plain Icarus run of the SAR against a modelled threshold, for a few thresholds |
 | `make study` | the calibration tracking study, outside CI (about 15 minutes on 8 cores) |
 | `make decompose` | the IM3 decomposition of the core at tt with typical, wcs and bcs passives, for the present core and the first cut, outside CI |
+| `make law` | the reference law study: the model's best code and the calibration path's trip point at the five corners, sf, fs and -40 to 125 C at tt, outside CI (about 40 minutes on 8 cores) |
+| `make law_check` | transistor two-tone sweeps at tt -40 C, tt 125 C and ff_cold that check the law, outside CI (about 20 minutes each) |
+| `make crossings` | each block's shortest bench at sf, fs and the slow-cold, fast-hot-low-supply and crossed-passive corners, outside CI |
 
 CI (`.ci/run`) installs what it uses and then calls `make test`. The Python scripts, measurements, the model and the tests need numpy, scipy (the model's spline and Bessel functions), scikit-rf (a cross-check of Rollett K) and pytest from PyPI (requirements.txt). The simulators come with the machine: ngspice 45 with its Icarus co-simulation bridge (d_cosim, ivlng), Icarus Verilog, and the ihp-sg13g2 kit under `PDK_ROOT`.
 
@@ -93,6 +96,7 @@ The project needs `signoff`, the machine's sign-off command, which runs the benc
 | Title | File | Content |
 |---|---|---|
 | Design review | doc/design_review.rst | the review of the plan, one row for each failing case, with its fix and the run that covers it |
-| Calibration | doc/calibration.rst | the search, the trip point, the tracking study and the threshold's temperature law |
+| Calibration | doc/calibration.rst | the search, the calibration path, its mismatch, the reference law and where it misses |
+| Crossings | doc/crossings.rst | each block's shortest bench at the corners between the locked ones |
 | IM3 cancellation | doc/cancellation.rst | how the aux cancels, the core on the RF model, the decomposition, the attempts, the model and its agreement with the transistors |
 | Design failures | doc/design_failures.rst | the design failures met so far, with cause and fix |
