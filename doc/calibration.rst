@@ -54,8 +54,14 @@ The trip current is ithr times R_ref over R_rep. ithr is a PMOS copy of iref
 a side at L = 4 um behind rep_en in aux_replica, so that an LSB of about 10%
 of current is not lost in the mirror. R_ref is rsil and R_rep is rhigh, so
 that their ratio carries the reference's temperature law (next sections).
-The comparator is a preamplifier (NMOS pair of 512 um2 a side, rppd loads)
-ahead of the StrongARM, because its inputs sit a few tens of mV below vdd.
+The comparator has two preamplifier stages (NMOS pairs of 512 and 128 um2
+a side, rppd loads and rppd tails) ahead of the StrongARM, because its inputs
+sit a few tens of mV below vdd, where a StrongARM pair would leave its
+latch's mismatch unamplified. Tails of the loads' type keep each load's drop
+a fixed share of its pair's source level at every temperature, and a boost
+pulls the latch's tail to vss once either side has passed a skewed
+inverter's threshold, so that a decision lands within the half clock cycle
+of the strobe at ss and at 125 C.
 The trip is set half an LSB above the edge of the target code, so that the
 SAR rounds to the nearest code.
 
@@ -87,12 +93,12 @@ The DAC settles with the aux gate and the replica as its load: after a
 full-scale step at ss_cold the aux gate is within 1.04 mV of its final value
 at 450 ns, nine cycles, against half an LSB of 1.62 mV there, and within half
 an LSB after 403 ns (``signoff sim benches/blocks/cal.toml cal_settle
---corner ss_cold``, 2026-12-24). The comparator decides every +-1 mV input
-correctly at 10 and 60 mV below vdd at ss_cold, with at most 15.4 ns of
-delay, and draws 82 nA with en low (``signoff sim benches/blocks/cal.toml
-cal_comp --corner ss_cold``, 2026-12-24). Both runs were made before R_ref
-and R_rep changed type and before the sink was widened; neither change
-touches the DAC's load or the comparator.
+--corner ss_cold``, 2026-12-24). The settling run was made before R_ref and R_rep
+changed type and before the sink was widened; neither change touches the
+DAC's load. The comparator decides every +-1 mV input correctly at 10 and
+60 mV below vdd at all five corners, with at most 8.8 ns of delay (ss_hot)
+and at most 310 nA with en low (ff_hot) (``signoff sim -j 2
+benches/blocks/cal.toml cal_comp``, 2026-12-24).
 
 Mismatch
 --------
@@ -110,12 +116,12 @@ Contribution                      Sigma (LSB) Range over 8 seeds
 replica against aux               0.313       -0.631 to +0.316
 reference mirror                  0.070       -0.090 to +0.107
 R_ref against R_rep               0.063       -0.127 to +0.059
-comparator (offset sigma 0.41 mV) 0.152       -0.228 to +0.231
-total, summed at each seed        0.383       -0.829 to +0.387
+comparator (offset sigma 0.45 mV) 0.159       -0.289 to +0.082
+total, summed at each seed        0.318       -0.650 to +0.339
 ================================= =========== ==================
 
-The total, 0.383 LSB, is inside the plan's 0.4 LSB; the trip_mismatch row of
-the bench holds it. The comparator's offset is at most 0.60 mV at any seed,
+The total, 0.318 LSB, is inside the plan's 0.4 LSB; the trip_mismatch row of
+the bench holds it. The comparator's offset is at most 0.82 mV at any seed,
 inside 1 mV. The replica against the aux is the largest part, and it is set
 by the aux bank's own area (24 units, 31 um2), which the RF design fixes; a
 larger replica would only remove the smaller part of it.

@@ -512,9 +512,13 @@ the aux's gate the decomposition bench finds 8.26 dB at tt, 7.76 dB with the
 wcs passives and 4.93 dB with the bcs passives, where the lower sideband
 keeps +0.09j.
 
-At the other corners the calibration parks where its replica and reference
-put it, which is not yet the null. The iip3 bench in the sign-off run of
-2026-12-24 gave:
+The table below is from the sign-off run of 2026-12-24 on the circuits of
+issue 6, before the calibration path was rebuilt. With the rebuilt path and
+the rsil over rhigh law the whole circuit parks on code 28 at tt, where the
+iip3 bench gives a depth of 6.68 dB (22.64 against 15.96 dBm, ``signoff sim
+signoff/kayfold.toml iip3 --corner tt --samples 0``, 2026-12-24); the
+calibration note gives the law and the README each corner's figures from the
+last sign-off run. On the issue 6 circuits the iip3 bench gave:
 
 ========= ====== ============================ ===================== ========
 Corner    Code   Worse OIP3, parked (dBm)     Aux's gate at 0 V     Depth
@@ -526,9 +530,7 @@ ff_cold   23     20.57                        15.86                 +4.70 dB
 ff_hot    30     19.77                        17.12                 +2.65 dB
 ========= ====== ============================ ===================== ========
 
-IIP3 at the parked code is still -0.30 dBm or better at every corner, so the
-IIP3 row holds, but the plan's 3 dB of depth at every corner needs the
-calibration to follow the null over process and temperature: the replica's
-drain at x's level, the reference's law and the trip half an LSB above the
-code edge. That, the gain margin (design review, C4) and the model's
-agreement at the other corners are the next work.
+IIP3 at the parked code was -0.30 dBm or better at every corner, so the IIP3
+row held. The plan's 3 dB of depth at every corner is still not met: at the
+ss corners there is no null to follow, and at ff_hot the null lies above the
+DAC window's top (design review, C5 and C9).

@@ -18,10 +18,12 @@ ff_cold_wcs  ff      1.32 V -40 C  wcs
 ============ ======= ====== ====== ==========
 
 The runs were made on 2026-12-24 with the circuits of this issue's commit,
-split in two commands because the comparator was being mended at the time:
+split in three commands because the comparator was being mended at the time:
 ``signoff sim -j 3 --out build/crossings benches/crossings/crossings.toml
 core_sp core_noise cal_dac cal_replica cal_settle sar_cosim`` and
-@@COMPCOMMAND@@.
+``signoff sim -j 2 benches/crossings/crossings.toml cal_comp`` after the
+comparator's mend, and ``signoff sim -j 1 --out build/crossings_trip
+benches/crossings/crossings.toml trip``.
 
 The core
 --------
@@ -82,4 +84,50 @@ bench now extrapolates it.
 sar_cosim runs the SAR's netlist of kit cells against a stand-in analog
 side, and parks on the expected code in 3.2475 us at every crossing.
 
-@@COMPSECTION@@
+The comparator
+--------------
+
+cal_comp strobes two copies of the comparator with +-1 mV inputs, one at
+10 mV and one at 60 mV below vdd. At ff_hot_low the first run gave 7
+decision errors: the copy at 10 mV below vdd answered a strobe late on every
+decision (design failures, comparator too slow). After the mend it decides
+every input correctly at every crossing:
+
+============ ========= =========== ============ ==============
+Corner       Errors    Delay (ns)  En low (nA)  Clocked (uA)
+============ ========= =========== ============ ==============
+sf           0         4.38        107          46.5
+fs           0         4.41        107          48.4
+ss_cold_typ  0         5.12        83           38.0
+ff_hot_low   0         6.47        270          46.3
+ss_hot_bcs   0         8.81        141          44.6
+ff_cold_wcs  0         2.55        91           51.2
+============ ========= =========== ============ ==============
+
+The calibration path in place
+-----------------------------
+
+The trip bench runs the calibration path inside kayfold_analog, with the bias
+block's own DAC current and reference, and finds the trip point from
+operating points at every code:
+
+============ ========== ============== ========== =================
+Corner       Trip point x - replica    ithr (uA)  Comparator offset
+                        drain (mV)                without mismatch
+============ ========== ============== ========== =================
+sf           27.24      12.2           113.8      0.00 mV
+fs           28.65      12.0           115.3      0.00 mV
+ss_cold_typ  20.82      7.8            108.3      0.00 mV
+ff_hot_low   39.48      4.5            114.1      0.01 mV
+ss_hot_bcs   62.44      -4.4           109.6      0.01 mV
+ff_cold_wcs  16.70      4.6            120.3      0.00 mV
+============ ========== ============== ========== =================
+
+The replica's drain stays within 12.2 mV of x at every crossing, inside the
+20 mV that R17 asks for. At the two hot crossings the trip lies beyond the
+window's top, so the calibration parks on 31 there, as at ff_hot and
+ss_hot. At sf the trip point, 27.24, is 5.8 codes above the model's best
+(calibration note, the law), a miss listed there and in signoff/pending.
+ff_cold_wcs trips lowest, at 16.70, because the wcs rsil and rhigh lower the
+trip current and the cold lowers it again; the model was not fitted at the
+crossings, so whether that is the best code there was not checked.

@@ -190,3 +190,14 @@ Law sweep stopped at its last line
   consecutive codes, so two sweeps stopped after all their two-tone runs.
   Their IIP3 figures were read from the two-tone records afterwards, and the
   bench now counts maxima along the codes it ran, in order.
+
+Comparator too slow at fast devices, 125 C and 1.08 V
+  At the ff_hot_low crossing the comparator answered a step late at 10 mV
+  below vdd. Its one preamplifier pair had rhigh in its tail, which drew a
+  quarter more current at 125 C, and its drains sat 9 mV above its source,
+  so its gain was about 0.1; the latch, whose losing side only fell to a
+  weak tail's level, then decided 24.7 ns after the strobe, at the end of
+  the clock's high phase. The preamplifier is now two stages with rppd tails
+  like their loads, and a boost pulls the latch's tail to vss once a side
+  has passed a skewed inverter's threshold. The worst delay over the locked
+  corners and the crossings is 8.8 ns.

@@ -317,3 +317,15 @@ Later cases
      - Not fixed: the window would need to grow with temperature (a DAC
        current that rises with T keeps the LSB ratio and raises the top).
      - ``make law`` table; pending row dac_window_hot
+   * - C10
+     - Found in the sign-off run: at the four mismatch seeds the parked code
+       moves by -2 to +2 codes, but the model's best code, fitted at the same
+       seed, moves to 23 to 31 at tt and 16 to 30 at ff_cold, so
+       cal_code_mismatch misses at 14 of 20 seeds. Whether the transistors'
+       best moves as far, or the fit is fragile under mismatch where the
+       maximum is sharp at one sideband, was not checked.
+     - serious
+     - Not fixed. The next check is a transistor two-tone sweep at one tt
+       seed against the model at that seed.
+     - whole bench at the four seeds (code_error_lsb, model_best_code);
+       cal_code_mismatch, pending

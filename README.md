@@ -19,7 +19,7 @@ Kayfold is a 5.2 GHz folded-cascode low-noise amplifier for the 5 GHz receiver o
 
 ## Results
 
-Every figure below is from the schematic on the kit's RF device model (rfmode = 1 on M1, M2 and the aux; no layout is drawn yet) and was made by the sign-off run `signoff run signoff/kayfold.toml` inside `.ci/run` in a clean clone on 2026-12-24, on the circuits of this commit, at the five locked corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 125 C, slow passives), ff_cold and ff_hot (1.32 V, -40 and 125 C, fast passives). The worst corner is named.
+Every figure below is from the schematic on the kit's RF device model (rfmode = 1 on M1, M2 and the aux; no layout is drawn yet) and was made by the sign-off run `signoff run signoff/kayfold.toml` inside `.ci/run` in a clean clone on 2026-12-24, on the circuits of commit 577542e (the commit after it changed only documents and signoff/pending), at the five locked corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 125 C, slow passives), ff_cold and ff_hot (1.32 V, -40 and 125 C, fast passives). The worst corner is named.
 
 | Row | Limit | Worst | At | Best corner | Source | Status |
 |---|---|---|---|---|---|---|
@@ -27,29 +27,30 @@ Every figure below is from the schematic on the kit's RF device model (rfmode = 
 | Noise figure at 5.2 GHz | at most 5 dB | 3.20 dB | ss_hot | 1.95 dB | schematic, RF model | met, extracted core not drawn yet |
 | S11, 5.15 to 5.35 GHz | at most -8 dB | -12.47 dB | ff_hot | -15.36 dB | schematic, RF model | met, extracted core not drawn yet |
 | Rollett K, 0.1 to 20 GHz | above 1 | 4.09 | ff_cold | 4.98 | schematic, RF model | met, extracted core not drawn yet |
-| IIP3 at the parked code, worse sideband | at least -7 dBm | -0.30 dBm | ss_cold | 11.96 dBm (tt) | schematic, RF model | met |
-| Depth: worse-sideband OIP3 at the parked code against the aux's gate at 0 V, -30 dBm a tone (goal at tt) | at least 6 dB | 7.72 dB at tt | | | schematic, RF model | met at tt (23.68 against 15.96 dBm; lower sideband 23.68 against 16.01, upper 26.05 against 15.96 dBm); -2.69 to +4.70 dB at the other corners |
-| Gain of a -40 dBm tone after calibration, whole circuit | at least 10 dB | 10.16 dB | ss_hot | 12.58 dB | schematic, RF model | met (tt: 11.62 dB) |
+| IIP3 at the parked code, worse sideband | at least -7 dBm | -0.12 dBm | ss_cold (code 18) | 10.97 dBm (tt, code 28) | schematic, RF model | met |
+| Depth: worse-sideband OIP3 at the parked code against the aux's gate at 0 V, -30 dBm a tone (goal at tt) | at least 6 dB | 6.68 dB at tt | | | schematic, RF model | met at tt (22.64 against 15.96 dBm at code 28); 4.79 (ff_cold), 2.83 (ff_hot), -2.52 (ss_cold) and -1.91 dB (ss_hot) at the other corners |
+| Gain of a -40 dBm tone after calibration, whole circuit | at least 10 dB | 10.11 dB | ss_hot (code 31) | 12.60 dB (ff_cold) | schematic, RF model | met, 0.11 dB margin (tt: 11.58 dB) |
 | Enable to done | at most 4 us | 3.2475 us | every corner and seed | | schematic, RF model | met |
 | Power at tt after calibration | at most 10 mW | 8.32 mW | tt | | schematic, RF model | met |
-| Parked code within 1 LSB of the model's best | at most 1 LSB | | | | | pending, whole does not print the model's best code yet |
-| Model IIP3 against transistors at tt | within 3 dB | 2.38 dB | tt | | model and schematic, RF model | met (model 9.59 dBm, transistors 11.96 dBm at code 26) |
-| Stretch: IIP3 at tt | at least 0 dBm | 11.96 dBm | tt | | schematic, RF model | met |
+| Parked code within 1 LSB of the model's best | at most 1 LSB | 21 LSB | ss_hot | 0 (tt, ff_hot) | model and schematic, RF model | met at tt, ff_cold (1) and ff_hot; missed at ss_cold (18) and ss_hot (21), and at 14 of 20 mismatch seeds (worst 31, ss_hot); pending |
+| Model IIP3 against transistors at tt | within 3 dB | 2.40 dB | tt | | model and schematic, RF model | met (model 13.37 dBm, transistors 10.97 dBm at code 28) |
+| Stretch: IIP3 at tt | at least 0 dBm | 10.97 dBm | tt | | schematic, RF model | met |
 | Stretch: NF at tt | at most 3.5 dB | 2.43 dB | tt | | schematic, RF model | met |
 
-The technique works at tt: the whole circuit parks on code 26, where both IM3 sidebands nearly cancel (c = +0.006+0.043j and -0.001-0.024j V^-2 against +0.256-0.008j and +0.213-0.127j with the aux's gate at 0 V), for 0.22 dB of gain. A transistor two-tone sweep over all 32 codes at tt puts the best IIP3 at code 26 too, with a single maximum. At the other corners the calibration does not yet follow the null: the depth at the parked code is +4.70 dB at ff_cold, +2.65 dB at ff_hot, and -2.69 and -1.51 dB at ss_cold and ss_hot, where the parked code over-cancels. The four fixed mismatch seeds move the parked code by -2 to +2 codes from the nominal one at every corner. The note on IM3 cancellation gives the decomposition, the attempts, the model against the transistors and the step check. Everything not yet met or built is listed in signoff/pending.
+The technique works at tt, where the whole circuit parks on code 28, the model's best, with 6.68 dB of depth. The transistors' own best code there is 26 (+11.96 dBm, 32-code sweep), so aiming at the model's best costs 1.0 dB of IIP3 at tt. The calibration now follows the model's best at tt, ff_cold and ff_hot: its reference is a copy of iref across R_ref in rsil against R_rep in rhigh, whose ratio rises with temperature (calibration note). At ss_cold and ss_hot there is no null for it to follow, because the native IM3 there is compressive or flat, and the calibration parks 18 and 21 codes from the model's best; those misses, the law's misses at sf and at tt below 5 C, and the model's best code moving far from seed to seed are listed in signoff/pending with the design review's cases C5 to C10. The planted fault "aux channel length doubled" fails cal_code at every corner (19 LSB at tt), but signoff cannot count it as caught while cal_code fails without it at the ss corners. The note on IM3 cancellation gives the decomposition, the attempts, the model against the transistors and the step check; the crossings note gives each block's bench at the corners between the locked ones.
 
 ## Run times
 
 | Run | Time | Source |
 |---|---|---|
-| One whole-circuit run (calibration and tone) on the RF model | 273 to 376 s of ngspice analysis time, on one thread, with eight runs sharing 8 cores | the whole bench's analysis_s in the sign-off run of 2026-12-24, every corner and seed |
+| One whole-circuit run (calibration and tone) on the RF model | 181 to 295 s of ngspice analysis time, on one thread, with eight runs sharing 8 cores | the whole bench's analysis_s in the sign-off run of 2026-12-24, every corner and seed |
+| The model's fit and evaluation that whole runs after it, at one corner | 262 to 532 s wall with four fits sharing 8 cores | run time printed by the law bench, `signoff sim -j 4 benches/law/law.toml law`, 2026-12-24 |
 | One two-tone run of kayfold_analog at 1 ps on the RF model | about 2 min on one thread | iip3 bench at tt, 2026-12-24 |
 | Model bench at tt (calibration, fit deck, three two-tone runs) | 23 min wall with seven other runs on 8 cores | `signoff sim signoff/kayfold.toml model --corner tt`, 2026-12-24 |
-| CI, `.ci/run` in a clean clone, sign-off run included | 43 min 25 s wall, 215 min of CPU, on 8 cores | `time bash .ci/run` with an empty HOME, 2026-12-24 |
+| CI, `.ci/run` in a clean clone, sign-off run included | 74 min 18 s wall, 415 min of CPU (406 user, 8.5 system), on 8 cores | `time bash .ci/run` with an empty HOME, 2026-12-24, on commit 577542e (that run failed on the faults check, see above; @@GREEN@@) |
 | Transistor two-tone sweep over 32 codes at tt | about 30 min wall with four workers | `STUDY_WORKERS=4 signoff sim benches/study/study.toml study --corner tt_27`, 2026-12-24 |
 
-CI runs past the 30 minutes it aims at. The model bench is its longest single path, and the three two-tone runs of the whole circuit per corner in the iip3 bench are most of its CPU time.
+CI runs well past the 30 minutes it aims at. Since whole fits the model at every corner and seed, the 25 whole runs are most of its CPU time, and the faults check runs whole again at the five corners, clean and planted; signoff/kayfold.toml sets patience = 3 for it.
 
 ## Blocks
 
