@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/kayfold.toml
 
-.PHONY: all whole tables rtl search pytest signoff test study decompose law law_check crossings clean
+.PHONY: all whole tables rtl search pytest signoff test study decompose law law_check seed_check branch crossings clean
 
 all: whole
 
@@ -57,6 +57,14 @@ law_check: rtl
 	for corner in tt_m40 tt_125 ff_cold; do \
 	  SWEEP_WORKERS=2 $(SIGNOFF) sim -j 1 --out build/law/sweep_$$corner --corner $$corner benches/law/law.toml sweep || exit 1; \
 	done
+
+# the transistors' best code at the four fixed seeds of the sign-off run, at tt
+seed_check: rtl
+	SWEEP_WORKERS=2 $(SIGNOFF) sim -j 4 --out build/law/seed_tt --corner tt --samples 4 benches/law/law.toml sweep
+
+# the branch currents' mismatch by group of devices, at tt over 30 fixed seeds
+branch:
+	$(SIGNOFF) sim -j 4 --out build/branch --corner tt --samples 30 benches/mismatch/branch.toml branch
 
 # each block's shortest bench at the crossings of process, supply, temperature and passives
 crossings: rtl

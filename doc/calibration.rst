@@ -126,6 +126,110 @@ inside 1 mV. The replica against the aux is the largest part, and it is set
 by the aux bank's own area (24 units, 31 um2), which the RF design fixes; a
 larger replica would only remove the smaller part of it.
 
+The best code under mismatch
+----------------------------
+
+This budget covers what moves the parked code. It leaves out what moves the
+target. In the sign-off run of 2026-12-24 (CI on commit 577542e) the four
+fixed seeds of the whole circuit moved the parked code by -2 to +2 codes at
+every corner, as the budget expects. The model's best code, fitted at the
+same seed, moved to 23 to 31 at tt and to 16 to 30 at ff_cold, so
+cal_code_mismatch missed at 14 of 20 seeds (design review, C10).
+
+The transistors agree that the target moves. ``make seed_check`` (the law
+check's two-tone sweep, ``SWEEP_WORKERS=2 signoff sim -j 4 --corner tt
+--samples 4 benches/law/law.toml sweep``) ran on 2026-12-24 with the
+circuits of commit 3fe2c4d, which are those of 577542e. It gave the
+transistors' best code at the sign-off run's four seeds:
+
+==== =========== ========== ============ ============ =========== ===========
+Seed Parked code Model best Transistors' Transistors' M1 current  I2 (mA)
+                            best         IIP3 (dBm)   (mA)
+==== =========== ========== ============ ============ =========== ===========
+none 28          28         26           11.96        2.487       4.165
+1    30          31         28           11.14        2.465       4.018
+2    28          31         31 (rising)  8.96         2.308       3.967
+3    26          23         21           11.45        2.556       4.276
+4    29          31         31 (rising)  8.99         2.358       3.923
+==== =========== ========== ============ ============ =========== ===========
+
+The currents are from the model's operating point at code 28 at that seed.
+The transistors' best code moves from 21 to beyond the window's top, and
+the model follows it within two to three codes, about the offset of two
+that it also shows without mismatch (design review, C6). The target moves
+with the branch currents: where M1 and M2 carry 3% more, the null is 5
+codes lower, about a third less aux current, and where they carry 5 to 7%
+less, the null lies above code 31.
+
+Where the spread comes from. ``make branch`` (``signoff sim -j 4 --corner tt
+--samples 30 benches/mismatch/branch.toml branch``) takes the operating point
+at code 28 at 30 fixed seeds, once with every device's mismatch and once for
+each group of devices alone, the others' switched off with the kit's mm_ok.
+Run on 2026-12-24, once on the bias of commit 3fe2c4d (in a worktree of
+that commit, with the bench copied in) and once on the bias of this
+issue's last commit. Sigma, in percent of the current:
+
+==================================== =============== ============= ============= =============
+Devices with mismatch                M1, one diode   I2, one diode M1, four      I2, four
+==================================== =============== ============= ============= =============
+all                                  4.75            6.83          2.48          3.43
+PMOS reference mirror (Mp0, Mp1)     0.70            0.70          0.57          0.57
+vb1 diode (Mn1)                      5.35            5.35          2.51          2.51
+vb2 path (Mn2, Rd, Mp2)              0.03            5.80          0.01          2.59
+M1 (10 instances)                    1.10            0.06          1.10          0.06
+M2 (10 instances)                    0.00            0.91          0.00          0.91
+aux bank (24 instances)              0.00            0.01          0.00          0.01
+==================================== =============== ============= ============= =============
+
+The one-finger vb1 and vb2 diodes set most of it. The kit draws an
+instance's length error (2 nm sigma) once, whatever its finger count. Four
+fingers in one instance therefore leave most of that part: the same bench
+on a working copy with four-finger diodes (not committed) gave 3.29% for M1
+and 5.05% for I2, and the whole bench at tt on it gave code errors of 1 to
+7 LSB at four seeds. The bias is
+now four instances of each one-finger device (Mp1, Mn1, Mn2, Rd, Mp2), for
+0.63 mW, which halves their part. The whole bench at tt over the four seeds
+(``signoff sim -j 5 signoff/kayfold.toml whole --corner tt --samples 4``)
+and ``make seed_check`` then gave, on 2026-12-24 with this issue's last
+circuits (IIP3 in dBm; "not run" where the sweep skipped the parked code):
+
+==== ====== ===== ===== ====== ====== =========== =========== ==============
+Seed Parked Model Code  Model  Model  Transistors Transistors Transistors
+     code   best  error IIP3   IIP3   best        IIP3 at     IIP3 parked
+                        parked best               best
+==== ====== ===== ===== ====== ====== =========== =========== ==============
+none 28     28    0     13.43  13.43  26          11.96       10.95
+1    28     26    2     11.04  12.94  25          11.81       not run
+2    28     29    1     12.41  13.05  27          12.91       12.46
+3    28     31    3     8.99   11.74  31          10.71       9.88
+4    26     29    3     10.67  13.29  27          11.01       11.00
+==== ====== ===== ===== ====== ====== =========== =========== ==============
+
+The no-seed transistor figures are those of the 32-code sweep at tt (The
+check on transistors); the bias change leaves the circuit without mismatch
+as it was.
+
+The seeds draw differently once the bias has more devices, so they are not
+the same four circuits as in the first table. The transistors' best now
+moves from 25 to 31, against 21 to beyond 31, and the model's from 26 to 31.
+At seed 3 both lie at the window's top, the transistors' within 0.08 dB of
+code 30. The worst transistor IIP3 at a best code rose from 8.96 to
+10.71 dBm, and the worst parked IIP3 in the model from 6.46 to 8.99 dBm.
+The code error is 1 to 3 LSB, where it was 1 to 3 at tt before, and
+cal_code_mismatch still misses.
+
+Why more area cannot close it. Seeds 1 and 3 of the first table leave the
+null inside the window; solved for the two currents, they give about 1.6
+codes down for each percent more of M1's current and 0.15 for each
+percent of I2. M1's own ten instances alone give 1.1% (about 1.8 codes) and
+M2's 0.9%, and neither depends on the bias. Holding the target to the 1 LSB
+of cal_code_mismatch at four seeds would need M1's current within about
+0.25% sigma, which would take about twenty times M1's area. The calibration senses the aux's current and not
+the native IM3 that it cancels, so it cannot see this move. The remedy is
+in the core, as at the ss corners: a native IM3 that is less sensitive to
+the branch currents. cal_code_mismatch stays pending with its figures, and
+the attempts are listed in signoff/pending.
+
 The target and its law
 ----------------------
 

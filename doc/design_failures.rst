@@ -201,3 +201,14 @@ Comparator too slow at fast devices, 125 C and 1.08 V
   like their loads, and a boost pulls the latch's tail to vss once a side
   has passed a skewed inverter's threshold. The worst delay over the locked
   corners and the crossings is 8.8 ns.
+
+Best code moved by the bias diodes' mismatch
+  At the four tt seeds of the sign-off run the transistors' best code moved
+  from 21 to beyond 31 while the parked code moved by 2. Most of the spread of
+  M1's current and I2 (4.75% and 6.83% sigma) came from the vb1 and vb2
+  diodes, one instance of one finger each, and the aux's null follows M1's
+  current by about 1.6 codes a percent. Four fingers in one instance did not
+  help much, because the kit draws the length error once an instance. The
+  bias is now four instances of each one-finger device, which halves the
+  spread; what is left, with M1's and M2's own mismatch, still misses
+  cal_code_mismatch (calibration note, The best code under mismatch).

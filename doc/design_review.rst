@@ -321,11 +321,28 @@ Later cases
      - Found in the sign-off run: at the four mismatch seeds the parked code
        moves by -2 to +2 codes, but the model's best code, fitted at the same
        seed, moves to 23 to 31 at tt and 16 to 30 at ff_cold, so
-       cal_code_mismatch misses at 14 of 20 seeds. Whether the transistors'
-       best moves as far, or the fit is fragile under mismatch where the
-       maximum is sharp at one sideband, was not checked.
+       cal_code_mismatch misses at 14 of 20 seeds. A transistor two-tone
+       sweep at the four tt seeds confirms the move (best 21 to beyond 31,
+       the model within two to three codes). The target follows the branch
+       currents, about 1.6 codes for each percent of M1's current, which
+       the replica cannot sense; the plan's mismatch budget (R5, R18) has no
+       term for it.
      - serious
-     - Not fixed. The next check is a transistor two-tone sweep at one tt
-       seed against the model at that seed.
-     - whole bench at the four seeds (code_error_lsb, model_best_code);
-       cal_code_mismatch, pending
+     - Reduced, not fixed: the bias diodes that set most of the spread are
+       now four instances (C11); the worst parked IIP3 in the model at the
+       tt seeds rose from 6.46 to 8.99 dBm, and the code error is 1 to
+       3 LSB. M1's and M2's own mismatch (1.1% and 0.9%) alone exceed what
+       1 LSB allows; the remedy is a native IM3 less sensitive to the branch
+       currents, in the core.
+     - ``make seed_check`` and ``make branch``, calibration note (The best
+       code under mismatch); cal_code_mismatch, pending
+   * - C11
+     - The vb1 and vb2 diodes were one instance of one finger each, and set
+       5.35% and 5.80% sigma of M1's current and of I2. The kit draws an
+       instance's length error once, whatever its finger count, so four
+       fingers in one instance left 3.29% and 5.05%.
+     - serious
+     - Fixed: four instances of each one-finger bias device (Mp1, Mn1, Mn2,
+       Rd, Mp2), for 0.63 mW; 2.48% and 3.43% with every device's mismatch,
+       over 30 seeds at tt.
+     - ``make branch``, calibration note (The best code under mismatch)
