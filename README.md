@@ -19,35 +19,35 @@ Kayfold is a 5.2 GHz folded-cascode low-noise amplifier for the 5 GHz receiver o
 
 ## Results
 
-Every figure below is from the schematic on the kit's RF device model (rfmode = 1 on M1, M2 and the aux; no layout is drawn yet) and was made by the sign-off run `signoff run signoff/kayfold.toml` inside `.ci/run` in a clean clone on 2026-12-24, on the circuits of commit 577542e (the commit after it changed only documents and signoff/pending), at the five locked corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 125 C, slow passives), ff_cold and ff_hot (1.32 V, -40 and 125 C, fast passives). The worst corner is named.
+Every figure below is from the schematic on the kit's RF device model (rfmode = 1 on M1, M2 and the aux; no layout is drawn yet) and was made by the sign-off run `signoff run signoff/kayfold.toml` inside `.ci/run` in a clean clone on 2026-12-24, on commit 5f80e84 (the commit after it changed only documents and signoff/pending), at the five locked corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 125 C, slow passives), ff_cold and ff_hot (1.32 V, -40 and 125 C, fast passives). The worst corner is named.
 
 | Row | Limit | Worst | At | Best corner | Source | Status |
 |---|---|---|---|---|---|---|
-| S21 at 5.2 GHz, worst of codes 0, 16, 31 | at least 10 dB | 10.16 dB | ss_cold (code 31) | 12.37 dB | schematic, RF model | met, 0.16 dB margin, extracted core not drawn yet |
+| S21 at 5.2 GHz, worst of codes 0, 16, 31 | at least 10 dB | 10.155 dB | ss_cold (code 31) | 12.37 dB | schematic, RF model | met, 0.155 dB margin, extracted core not drawn yet |
 | Noise figure at 5.2 GHz | at most 5 dB | 3.20 dB | ss_hot | 1.95 dB | schematic, RF model | met, extracted core not drawn yet |
-| S11, 5.15 to 5.35 GHz | at most -8 dB | -12.47 dB | ff_hot | -15.36 dB | schematic, RF model | met, extracted core not drawn yet |
-| Rollett K, 0.1 to 20 GHz | above 1 | 4.09 | ff_cold | 4.98 | schematic, RF model | met, extracted core not drawn yet |
-| IIP3 at the parked code, worse sideband | at least -7 dBm | -0.12 dBm | ss_cold (code 18) | 10.97 dBm (tt, code 28) | schematic, RF model | met |
-| Depth: worse-sideband OIP3 at the parked code against the aux's gate at 0 V, -30 dBm a tone (goal at tt) | at least 6 dB | 6.68 dB at tt | | | schematic, RF model | met at tt (22.64 against 15.96 dBm at code 28); 4.79 (ff_cold), 2.83 (ff_hot), -2.52 (ss_cold) and -1.91 dB (ss_hot) at the other corners |
+| S11, 5.15 to 5.35 GHz | at most -8 dB | -12.46 dB | ff_hot | -15.34 dB | schematic, RF model | met, extracted core not drawn yet |
+| Rollett K, 0.1 to 20 GHz | above 1 | 4.10 | ff_cold | 4.99 | schematic, RF model | met, extracted core not drawn yet |
+| IIP3 at the parked code, worse sideband | at least -7 dBm | -0.12 dBm | ss_cold (code 18) | 11.01 dBm (tt, code 28) | schematic, RF model | met |
+| Depth: worse-sideband OIP3 at the parked code against the aux's gate at 0 V, -30 dBm a tone (goal at tt) | at least 6 dB | 6.73 dB at tt | | | schematic, RF model | met at tt (22.68 against 15.95 dBm at code 28); 4.81 (ff_cold), 2.85 (ff_hot), -2.53 (ss_cold) and -1.91 dB (ss_hot) at the other corners |
 | Gain of a -40 dBm tone after calibration, whole circuit | at least 10 dB | 10.11 dB | ss_hot (code 31) | 12.60 dB (ff_cold) | schematic, RF model | met, 0.11 dB margin (tt: 11.58 dB) |
 | Enable to done | at most 4 us | 3.2475 us | every corner and seed | | schematic, RF model | met |
-| Power at tt after calibration | at most 10 mW | 8.32 mW | tt | | schematic, RF model | met |
-| Parked code within 1 LSB of the model's best | at most 1 LSB | 21 LSB | ss_hot | 0 (tt, ff_hot) | model and schematic, RF model | met at tt, ff_cold (1) and ff_hot; missed at ss_cold (18) and ss_hot (21), and at 14 of 20 mismatch seeds (worst 31, ss_hot); pending |
-| Model IIP3 against transistors at tt | within 3 dB | 2.40 dB | tt | | model and schematic, RF model | met (model 13.37 dBm, transistors 10.97 dBm at code 28) |
-| Stretch: IIP3 at tt | at least 0 dBm | 10.97 dBm | tt | | schematic, RF model | met |
+| Power at tt after calibration | at most 10 mW | 8.95 mW | tt | | schematic, RF model | met |
+| Parked code within 1 LSB of the model's best | at most 1 LSB | 21 LSB | ss_hot | 0 (tt, ff_hot) | model and schematic, RF model | met at tt, ff_cold (1) and ff_hot; missed at ss_cold (18) and ss_hot (21), and at 14 of 20 mismatch seeds (worst 29, ss_hot; tt 1 to 3, ff_cold 0 to 7, ff_hot 0); pending |
+| Model IIP3 against transistors at tt | within 3 dB | 2.42 dB | tt | | model and schematic, RF model | met (model 13.43 dBm, transistors 11.01 dBm at code 28) |
+| Stretch: IIP3 at tt | at least 0 dBm | 11.01 dBm | tt | | schematic, RF model | met |
 | Stretch: NF at tt | at most 3.5 dB | 2.43 dB | tt | | schematic, RF model | met |
 
-The technique works at tt, where the whole circuit parks on code 28, the model's best, with 6.68 dB of depth. The transistors' own best code there is 26 (+11.96 dBm, 32-code sweep), so aiming at the model's best costs 1.0 dB of IIP3 at tt. The calibration now follows the model's best at tt, ff_cold and ff_hot: its reference is a copy of iref across R_ref in rsil against R_rep in rhigh, whose ratio rises with temperature (calibration note). At ss_cold and ss_hot there is no null for it to follow, because the native IM3 there is compressive or flat, and the calibration parks 18 and 21 codes from the model's best; those misses, the law's misses at sf and at tt below 5 C, and the model's best code moving far from seed to seed are listed in signoff/pending with the design review's cases C5 to C10. The planted fault "aux channel length doubled" fails cal_code at every corner (19 LSB at tt), but signoff cannot count it as caught while cal_code fails without it at the ss corners. The note on IM3 cancellation gives the decomposition, the attempts, the model against the transistors and the step check; the crossings note gives each block's bench at the corners between the locked ones.
+The technique works at tt, where the whole circuit parks on code 28, the model's best, with 6.73 dB of depth. The transistors' own best code there is 26 (+11.96 dBm, 32-code sweep), so aiming at the model's best costs 1.0 dB of IIP3 at tt. The calibration now follows the model's best at tt, ff_cold and ff_hot: its reference is a copy of iref across R_ref in rsil against R_rep in rhigh, whose ratio rises with temperature (calibration note). At ss_cold and ss_hot there is no null for it to follow, because the native IM3 there is compressive or flat, and the calibration parks 18 and 21 codes from the model's best; those misses, the law's misses at sf and at tt below 5 C, and the best code moving from seed to seed are listed in signoff/pending with the design review's cases C5 to C11. Transistor sweeps at the four tt seeds show that the best code really moves with the seed. It follows the branch currents, about 1.6 codes for each percent of M1's current, and the replica cannot sense that. The bias diodes, which set most of that spread, are now four instances each. That halved it and keeps the transistors' best at the tt seeds within 25 to 31, but M1's own mismatch alone exceeds what 1 LSB allows (calibration note, The best code under mismatch). The planted fault "aux channel length doubled" fails cal_code at every corner (19 LSB at tt), but signoff cannot count it as caught while cal_code fails without it at the ss corners. The note on IM3 cancellation gives the decomposition, the attempts, the model against the transistors and the step check; the crossings note gives each block's bench at the corners between the locked ones.
 
 ## Run times
 
 | Run | Time | Source |
 |---|---|---|
-| One whole-circuit run (calibration and tone) on the RF model | 181 to 295 s of ngspice analysis time, on one thread, with eight runs sharing 8 cores | the whole bench's analysis_s in the sign-off run of 2026-12-24, every corner and seed |
+| One whole-circuit run (calibration and tone) on the RF model | 173 to 257 s of ngspice analysis time, on one thread, with eight runs sharing 8 cores | the whole bench's analysis_s in the sign-off run of 2026-12-24 on 5f80e84, every corner and seed |
 | The model's fit and evaluation that whole runs after it, at one corner | 262 to 532 s wall with four fits sharing 8 cores | run time printed by the law bench, `signoff sim -j 4 benches/law/law.toml law`, 2026-12-24 |
 | One two-tone run of kayfold_analog at 1 ps on the RF model | about 2 min on one thread | iip3 bench at tt, 2026-12-24 |
 | Model bench at tt (calibration, fit deck, three two-tone runs) | 23 min wall with seven other runs on 8 cores | `signoff sim signoff/kayfold.toml model --corner tt`, 2026-12-24 |
-| CI, `.ci/run` in a clean clone, sign-off run included | 74 min 18 s wall, 415 min of CPU (406 user, 8.5 system), on 8 cores | `time bash .ci/run` with an empty HOME, 2026-12-24, on commit 577542e (that run failed on the faults check, see above; @@GREEN@@) |
+| CI, `.ci/run` in a clean clone, sign-off run included | 73 min 51 s wall, 409 min of CPU (401 user, 8.5 system), on 8 cores | `time bash .ci/run` with an empty HOME, 2026-12-24, on commit 5f80e84; SIGNOFF OPEN, exit 0 |
 | Transistor two-tone sweep over 32 codes at tt | about 30 min wall with four workers | `STUDY_WORKERS=4 signoff sim benches/study/study.toml study --corner tt_27`, 2026-12-24 |
 
 CI runs well past the 30 minutes it aims at. Since whole fits the model at every corner and seed, the 25 whole runs are most of its CPU time, and the faults check runs whole again at the five corners, clean and planted; signoff/kayfold.toml sets patience = 3 for it.
