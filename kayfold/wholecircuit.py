@@ -174,7 +174,8 @@ def figures(columns, vdd, log=""):
     return result
 
 
-TWOTONE = """
+# supplies, enable and a code held by the bench, for kayfold_analog with its calibration idle
+HELD_CODE = """
 Vdd vdd 0 {vdd}
 Iref iref 0 50u
 Ven en_source 0 {vdd}
@@ -186,7 +187,9 @@ Vidle idle 0 0
 Rcmp_clk idle cmp_clk 1k
 Rrep_en idle rep_en 1k
 Ccmp cmp 0 5f
+"""
 
+TWOTONE = HELD_CODE + """
 * two tones from one 50 ohm source
 Vtone1 rf_source tone_mid dc 0 sin(0 {amplitude} {f1})
 Vtone2 tone_mid 0 dc 0 sin(0 {amplitude} {f2})

@@ -2,9 +2,10 @@
 """The branch currents' mismatch, one group of devices at a time.
 
 At one seed, kayfold_analog's operating point at a fixed code is taken once with
-every device's mismatch ("all") and once for each group below with only that group's:
-the kit's devices of lna_bias and lna_core outside it get mm_ok = 0. signoff's sample statistics over the seeds
-then give each group's part of the spread of M1's current and of I2.
+every device's mismatch ("all") and once for each group below with only that
+group's: the kit's devices of lna_bias and lna_core outside it get mm_ok = 0.
+signoff's sample statistics over the seeds then give each group's part of the
+spread of M1's current and of I2.
 """
 
 import math
@@ -16,7 +17,9 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 
 from kayfold.ngspice import SimulationError, run  # noqa: E402
-from kayfold.wholecircuit import BenchError, code_sources, environment, preamble  # noqa: E402
+from kayfold.wholecircuit import (  # noqa: E402
+    HELD_CODE, SOURCE_OHM, BenchError, code_sources, environment, preamble,
+)
 
 # the parked code at tt in the sign-off run
 CODE = 28
@@ -36,16 +39,9 @@ MISMATCHED = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh", "rsil")
 # name printed by the deck, and the figure it becomes (mA)
 PRINTS = {"i(l.xdut.xls.l1)": "i_m1_ma", "i(l.xdut.xlo.l1)": "i2_ma"}
 
-DECK = """
-Vdd vdd 0 {vdd}
-Iref iref 0 50u
-Ven en 0 {vdd}
-{code_sources}
-Vidle idle 0 0
-Rclk idle cmp_clk 1k
-Rrep idle rep_en 1k
-Rrf rfin 0 50
-Rload rfout 0 50
+DECK = HELD_CODE + """
+Rrf rfin 0 {source_ohm}
+Rload rfout 0 {source_ohm}
 Xdut rfin rfout iref en d4 d3 d2 d1 d0 cmp_clk rep_en cmp vdd 0 vdd 0 kayfold_analog
 .control
 set num_threads=1
@@ -107,13 +103,15 @@ def read_prints(log):
 def main():
     folder, header, netlist, vdd = environment()
     text = Path(netlist).read_text()
-    isolate(text, list(GROUPS))
-    for tag, keep in [("all", None)] + [(group, [group]) for group in GROUPS]:
+    # every variant is written before the first run, so that a netlist it can't read runs nothing
+    variants = {"all": text} | {group: isolate(text, [group]) for group in GROUPS}
+    for tag, variant_text in variants.items():
         variant = folder / f"cells_{tag}.spice"
-        variant.write_text(text if keep is None else isolate(text, keep))
+        variant.write_text(variant_text)
         deck = preamble(f"Kayfold branch currents, mismatch of {tag}", header, variant,
                         [ROOT / "circuits" / "kayfold_analog.spice"])
-        deck += DECK.format(vdd=vdd, code_sources=code_sources(CODE, vdd), prints=" ".join(PRINTS))
+        deck += DECK.format(vdd=vdd, code_sources=code_sources(CODE, vdd), prints=" ".join(PRINTS),
+                            source_ohm=SOURCE_OHM)
         for figure, value in read_prints(run(deck, folder / tag, "branch")).items():
             print(f"{figure}_{tag} = {value:.6g}")
 
