@@ -129,6 +129,10 @@ larger replica would only remove the smaller part of it.
 The best code under mismatch
 ----------------------------
 
+Every figure in this section is from the schematic (no layout is drawn yet):
+"model" marks the model fitted at the same corner and seed, and the rest
+are transistor simulations.
+
 This budget covers what moves the parked code. It leaves out what moves the
 target. In the sign-off run of 2026-12-24 (CI on commit 577542e) the four
 fixed seeds of the whole circuit moved the parked code by -2 to +2 codes at

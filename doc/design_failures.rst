@@ -205,7 +205,8 @@ Comparator too slow at fast devices, 125 C and 1.08 V
 Best code moved by the bias diodes' mismatch
   At the four tt seeds of the sign-off run the transistors' best code moved
   from 21 to beyond 31 while the parked code moved by 2. Most of the spread of
-  M1's current and I2 (4.75% and 6.83% sigma) came from the vb1 and vb2
+  M1's current and I2 (4.75% and 6.83% sigma; make branch and make
+  seed_check on the schematic, 2026-12-24) came from the vb1 and vb2
   diodes, one instance of one finger each, and the aux's null follows M1's
   current by about 1.6 codes a percent. Four fingers in one instance did not
   help much, because the kit draws the length error once an instance. The

@@ -37,7 +37,7 @@ Every figure below is from the schematic on the kit's RF device model (rfmode = 
 | Stretch: IIP3 at tt | at least 0 dBm | 11.01 dBm | tt | | schematic, RF model | met |
 | Stretch: NF at tt | at most 3.5 dB | 2.43 dB | tt | | schematic, RF model | met |
 
-The technique works at tt, where the whole circuit parks on code 28, the model's best, with 6.73 dB of depth. The transistors' own best code there is 26 (+11.96 dBm, 32-code sweep), so aiming at the model's best costs 1.0 dB of IIP3 at tt. The calibration now follows the model's best at tt, ff_cold and ff_hot: its reference is a copy of iref across R_ref in rsil against R_rep in rhigh, whose ratio rises with temperature (calibration note). At ss_cold and ss_hot there is no null for it to follow, because the native IM3 there is compressive or flat, and the calibration parks 18 and 21 codes from the model's best; those misses, the law's misses at sf and at tt below 5 C, and the best code moving from seed to seed are listed in signoff/pending with the design review's cases C5 to C11. Transistor sweeps at the four tt seeds show that the best code really moves with the seed. It follows the branch currents, about 1.6 codes for each percent of M1's current, and the replica cannot sense that. The bias diodes, which set most of that spread, are now four instances each. That halved it and keeps the transistors' best at the tt seeds within 25 to 31, but M1's own mismatch alone exceeds what 1 LSB allows (calibration note, The best code under mismatch). The planted fault "aux channel length doubled" fails cal_code at every corner (19 LSB at tt), but signoff cannot count it as caught while cal_code fails without it at the ss corners. The note on IM3 cancellation gives the decomposition, the attempts, the model against the transistors and the step check; the crossings note gives each block's bench at the corners between the locked ones.
+The technique works at tt, where the whole circuit parks on code 28, the model's best, with 6.73 dB of depth. The transistors' own best code there is 26 (+11.96 dBm, 32-code sweep), so aiming at the model's best costs 1.0 dB of IIP3 at tt. The calibration now follows the model's best at tt, ff_cold and ff_hot: its reference is a copy of iref across R_ref in rsil against R_rep in rhigh, whose ratio rises with temperature (calibration note). At ss_cold and ss_hot there is no null for it to follow, because the native IM3 there is compressive or flat, and the calibration parks 18 and 21 codes from the model's best; those misses, the law's misses at sf and at tt below 5 C, and the best code moving from seed to seed are listed in signoff/pending with the design review's cases C5 to C11. Transistor sweeps at the four tt seeds show that the best code really moves with the seed. It follows the branch currents, about 1.6 codes for each percent of M1's current, and the replica cannot sense that. The bias diodes, which set most of that spread, are now four instances each. That halved it and keeps the transistors' best at the tt seeds within 25 to 31, but M1's own mismatch alone exceeds what 1 LSB allows (schematic, `make seed_check` and `make branch` on 2026-12-24; calibration note, The best code under mismatch). The planted fault "aux channel length doubled" fails cal_code at every corner (19 LSB at tt), but signoff cannot count it as caught while cal_code fails without it at the ss corners. The note on IM3 cancellation gives the decomposition, the attempts, the model against the transistors and the step check; the crossings note gives each block's bench at the corners between the locked ones.
 
 ## Run times
 
