@@ -3,8 +3,9 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/kayfold.toml
+DRAWN := lna_core aux_replica
 
-.PHONY: all whole tables rtl search pytest signoff test study decompose law law_check seed_check branch crossings clean
+.PHONY: all whole tables rtl gds png search pytest signoff test study decompose law law_check seed_check branch crossings clean
 
 all: whole
 
@@ -24,18 +25,29 @@ search: rtl/sar.sv rtl/tb_sar_search.sv
 	iverilog -g2012 -o build/rtl/tb_sar_search.vvp rtl/sar.sv rtl/tb_sar_search.sv
 	vvp -n build/rtl/tb_sar_search.vvp
 
-whole: tables rtl
+# the drawn blocks: GDS from their layout scripts, and the small pictures in doc/
+gds: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/kit.py
+	$(PYTHON) $<
+
+png: gds
+	for cell in $(DRAWN); do $(PYTHON) layout/png.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
+
+whole: tables rtl gds
 	$(SIGNOFF) sim $(CONFIG) whole --corner tt
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: tables rtl
+signoff: tables rtl gds
+	for cell in $(DRAWN); do $(SIGNOFF) run signoff/$$cell.toml || exit 1; done
 	$(SIGNOFF) run $(CONFIG)
 
-test: tables rtl pytest
+test: tables rtl gds pytest
 	@echo "--- signoff/pending"
 	@cat signoff/pending
+	for cell in $(DRAWN); do $(SIGNOFF) run signoff/$$cell.toml || exit 1; done
 	$(SIGNOFF) run $(CONFIG)
 
 study: rtl

@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from kayfold import model  # noqa: E402
+from kayfold import model, netlist  # noqa: E402
 from kayfold.ngspice import SimulationError, run  # noqa: E402
 from kayfold.rf import MeasureError  # noqa: E402
 from kayfold.wholecircuit import SOURCE_OHM, BenchError, calibrate, environment, iip3_at  # noqa: E402
@@ -57,41 +57,33 @@ class FitDeckError(RuntimeError):
 
 def subcircuit(text, name, source):
     """The records of one subcircuit, continuation lines joined: (head, body, tail)."""
-    records = []
-    for line in text.splitlines():
-        if line.startswith("+") and records:
-            records[-1] += " " + line[1:].strip()
-        else:
-            records.append(line)
-    heads = [index for index, line in enumerate(records) if line.lower().startswith(f".subckt {name} ")]
-    if len(heads) != 1:
-        raise FitDeckError(f"{source} holds {len(heads)} subcircuits {name}, not one")
-    ends = [index for index, line in enumerate(records) if index > heads[0] and line.lower().startswith(".ends")]
-    if not ends:
-        raise FitDeckError(f"{source}: subcircuit {name} has no .ends")
-    return records[heads[0]], records[heads[0] + 1:ends[0]], records[ends[0]]
+    try:
+        return netlist.subcircuit(text, name, source)
+    except netlist.NetlistError as error:
+        raise FitDeckError(str(error)) from error
 
 
 def probe_core(text):
     """lna_core as lna_core_probed: M1's gate as a port, a probe from it to s1, a shift into the aux gate.
 
     Returns the subcircuit text, the count of M1 instances and the first one's model and sizes.
-    The instances are found by name (XM1_*, XA*), so a netlist that renames them fails here.
+    M1 and the aux are found by their nets, since an extracted netlist renumbers the devices and
+    may swap a finger's drain and source: M1 is every NMOS between x and s1, the aux every NMOS
+    between x and vss.
     """
     head, body, tail = subcircuit(text, "lna_core", "the netlist")
-    units = [line.split() for line in body if re.match(r"^XM1_\w*\s", line, re.I)]
-    aux = {line.split()[2] for line in body if re.match(r"^XA\d+\s", line, re.I)}
+    devices = [line.split() for line in body if re.match(r"^X\S+\s+(\S+\s+){4}sg13_lv_nmos(\s|$)", line, re.I)]
+    units = [words for words in devices if {words[1], words[3]} == {"x", "s1"}]
+    aux = {words[2] for words in devices if {words[1], words[3]} == {"x", "vss"}}
     if len(aux) != 1:
-        raise FitDeckError("lna_core's aux units XA* do not share one gate net")
-    if not units or any(unit[1:5] != units[0][1:5] for unit in units):
-        raise FitDeckError("lna_core has no XM1_* instances on one set of nets")
-    drain, gate, source = units[0][1:4]
-    if (drain, source) != ("x", "s1"):
-        raise FitDeckError(f"M1 runs from {drain} to {source}, not from x to s1")
+        raise FitDeckError(f"lna_core's aux devices from x to vss have {len(aux)} gate nets, not one")
+    if not units or any(unit[2] != units[0][2] or unit[4] != units[0][4] for unit in units):
+        raise FitDeckError("lna_core has no M1 devices from x to s1 on one gate and body")
+    gate = units[0][2]
     words = head.split()
     out = [" ".join([words[0], "lna_core_probed"] + words[2:] + ["probe_gate", gate, "shift_aux"])]
     out += body
-    out.append(f"Gprobe_gate {gate} {source} probe_gate 0 1")
+    out.append(f"Gprobe_gate {gate} s1 probe_gate 0 1")
     out.append(f"Gshift_aux vss {aux.pop()} shift_aux 0 {model.AUX_SHIFT_SIEMENS:g}")
     out.append(tail)
     return "\n".join(out) + "\n", len(units), " ".join(units[0][5:])

@@ -92,8 +92,4 @@ Xrefcas vthr rep_en nsink vss sg13_lv_nmos w=16u l=0.13u ng=8
 Xfrep vrep vdd cap_cmim w=14u l=14u
 Xfthr vthr vdd cap_cmim w=14u l=14u
 
-* wire loads until drawn
-Xwire_vrep vrep vss cparasitic c=10f
-Xwire_vthr vthr vss cparasitic c=10f
-Xwire_nrd nrd vss cparasitic c=20f
 .ends aux_replica

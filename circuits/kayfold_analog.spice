@@ -22,4 +22,5 @@ Xcmp vrep vthr cmp_clk rep_en cmp vdd vss comparator
 XPvdac vdac vss cparasitic c=10f
 XPvrep vrep vss cparasitic c=5f
 XPvthr vthr vss cparasitic c=5f
+Xwires g s1 x y t vrep vthr vss wire_loads
 .ends kayfold_analog

@@ -45,7 +45,9 @@ XM2_9 y vb2 x vdd sg13_lv_pmos w=20u l=0.13u ng=4 rfmode=1
 * the upper sideband and cost 1.4 dB of depth.
 * Rt (about 7 ohm, three times the coil's loss) holds the trap's phase when cap_cmim moves.
 XCt x trap cap_cmim w=13.6u l=13.6u
-XRt trap t vss rppd w=20u l=0.3u
+* The kit draws rppd no shorter than 0.5 um, so Rt is 27 um wide at that length. Its ends
+* take 35 ohm um each, which leaves the total at the 7.4 ohm of the first 20 x 0.3 um.
+XRt trap t vss rppd w=27u l=0.5u
 
 * aux, 24 units on the fold node
 * 24 x 10 um at L = 0.13 um is 31 um2 of gate, twice the mismatch budget's floor. In weak
@@ -103,10 +105,4 @@ XCb1 vb1 vss cap_cmim w=20u l=20u
 * M2's gate ground: 3.75 pF gives 0.2 dB of gain and 0.5 of K over 1.9 pF
 XCb2 vb2 vdd cap_cmim w=50u l=50u
 
-* wire loads
-XPg g vss cparasitic c=20f
-XPs1 s1 vss cparasitic c=10f
-XPx x vss cparasitic c=20f
-XPy y vss cparasitic c=20f
-XPt trap vss cparasitic c=5f
 .ends lna_core

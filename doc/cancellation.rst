@@ -534,3 +534,48 @@ IIP3 at the parked code was -0.30 dBm or better at every corner, so the IIP3
 row held. The plan's 3 dB of depth at every corner is still not met: at the
 ss corners there is no null to follow, and at ff_hot the null lies above the
 DAC window's top (design review, C5 and C9).
+
+The drawn core
+--------------
+
+With the core and the replica drawn and extracted, the whole circuit still
+parks on code 28 at tt, but the cancellation is nearly gone. The iip3 bench
+on the drawn core (``signoff sim signoff/kayfold.toml iip3 --corner tt``,
+2026-12-24) gives a worse-sideband OIP3 of 15.24 dBm at code 28 against
+14.65 dBm with the aux's gate at 0 V, a depth of 0.59 dB, and an IIP3 of
+2.82 dBm. The same two-tone decks on the schematic of the same circuit give
+7.03 dB, so the loss comes from extraction and not from the layout's one
+circuit change (Rt).
+
+The aux's own IM3 keeps its phase. The native IM3 turns instead, by about
+45 degrees on both sidebands:
+
+==================== ================ ================ ==========
+Core (tt, code 28)   c lower, aux off c upper, aux off Depth (dB)
+==================== ================ ================ ==========
+schematic            +0.256-0.013j    +0.212-0.132j    +7.03
+extracted            +0.251+0.238j    +0.265+0.117j    +0.59
+gate feeds restored  +0.267+0.236j    +0.280+0.111j    +0.91
+no wiring capacitors +0.162+0.581j    +0.194+0.479j    -0.38
+no capacitors on x   +0.290+0.317j    +0.325+0.196j    +0.86
+no x-y capacitor     +0.240+0.233j    +0.255+0.115j    +0.31
+pre_layout = 1       +0.402+0.110j    +0.381-0.040j    +2.01
+Ld 0.80 nH           +0.275+0.281j    +0.300+0.156j    +0.96
+Ld 0.77 nH           +0.296+0.316j    +0.330+0.188j    +1.18
+==================== ================ ================ ==========
+
+Each row is the two-tone deck of that iip3 run (1 ps, -30 dBm a tone, code
+28 and the aux's gate at 0 V) run again in ngspice with KLU on a copy of its
+netlist, changed as named. The wiring capacitance is not the cause: taking
+it out doubles the quadrature. One gate resistance a drawn feed (the feeds
+bench's change) and retuning Ld barely help. Putting the kit's pre-layout
+terms back (pre_layout = 1, which also counts the fringe twice and costs
+2.8 dB of gain) halves it, so the turn comes from the extracted devices
+themselves, one device a finger with the post-layout model, rather than
+from the wiring. The next step is to find which device group carries it (M1,
+M2, the aux or M4) by putting the schematic's instances back one group at a
+time, and then to realign the aux's gate network (Rs and Cc) with the native
+phase that the drawn core has. Until then the depth goal stands in
+signoff/pending, and the IIP3 row, which the drawn core still meets at tt,
+is what gates.
+

@@ -80,6 +80,57 @@ Aux gate settling with the new gate network
   at ss_cold. Wider tree switches or a stiffer string changed little, since
   the gate's own RC dominated. Raux is 12 squares, which settles in 401 ns.
 
+Layout
+------
+
+Rt too short to draw
+  The trap's Rt was rppd 20 um wide and 0.3 um long. The kit's PCell draws
+  no rppd body shorter than 0.5 um, so LVS failed on its length. Rt is now
+  27 um by 0.5 um, which keeps the first size's 7.4 ohm (``signoff run
+  signoff/lna_core.toml``).
+
+K fell on the drawn core
+  On the schematic K stayed above 4 from 0.1 to 20 GHz at every corner. On
+  the first drawn core its minimum moved to 20 GHz and fell to 1.49 at
+  ff_hot in the drawn_core bench and 1.62 at tt in sparam, because |S22|
+  rose to 0.98 there and S12 by 4 dB. Taking the extracted capacitors out
+  one pair at a time showed the cause, the 24.8 fF between x and y across
+  M2, which bypasses the common gate. M2's sources now leave below the
+  fingers and its drains above, so no bar lies over the other net's strips,
+  and K's minimum came back to 2.06 at ff_hot and 2.51 at tt with 21.4 fF
+  left. The rest is the PCell's own strips, 0.51 fF for each of M2's 40
+  source and drain pairs, which only a narrower M2 would reduce.
+
+Replica trip under wiring resistance
+  One extraction of the replica with resistance (a scratch copy of
+  signoff/aux_replica.toml with parasitics = "rc", outside CI) moved the
+  first layout's trip by 1.7 to 5.3 LSB, because 25 to 60 ohm of wiring and
+  vias sat in series with R_ref's 250 ohm. Wide straps and via arrays on
+  every resistor terminal, the ports taken at the resistors and a doubled
+  vss rail brought it to +0.18 to +0.43 LSB. The sign-off extraction is
+  capacitance only and does not see it.
+
+Cancellation lost on the drawn core
+  On the extracted core the depth at tt fell from 7.03 dB (the schematic of
+  the same circuit) to 0.59 dB (``signoff sim signoff/kayfold.toml iip3
+  --corner tt``), because the native IM3 turned by about 45 degrees on both
+  sidebands and its quadrature is out of the aux's reach. Retuning Ld to
+  0.80 and 0.77 nH gave 0.96 and 1.18 dB. The wiring capacitance is not the
+  cause, and the extracted devices are (IM3 cancellation, The drawn core).
+  Not fixed yet.
+
+Model fit slow on the extracted core
+  One whole run at tt with its model fit took more than 35 minutes on the
+  first drawn core (``signoff sim signoff/kayfold.toml whole --corner tt``),
+  where the schematic took under 10. The fit's ten AC runs a code each start
+  from an operating point, and on the extracted netlist every one of them
+  needed dynamic gmin stepping, about 2.5 s each. The fit deck and the
+  transient decks now use the KLU solver (never .noise, which it breaks).
+  On the fit's first steps it was three times faster, and the whole deck
+  of a tt run on the drawn core, run again in ngspice with KLU, took 354 s
+  against 615 s and gave the same code, gain, power and calibration time to
+  five digits.
+
 Calibration path
 ----------------
 

@@ -228,11 +228,15 @@ Later cases
      - The RF rows are required on the extracted core, but their benches run
        the schematic, so a layout that detunes y would pass.
      - serious
-     - Not built yet. The core and replica get their layout and an
-       analog-kind configuration when they are drawn. Until then signoff
-       prints each RF row as met on the schematic, and the layouts stand in
-       signoff/pending.
-     - signoff/pending rows layout_lna_core and layout_aux_replica
+     - Fixed: the core and the replica are drawn (layout/lna_core.py,
+       layout/aux_replica.py) and each passes DRC and LVS in an analog
+       configuration of its own. signoff/kayfold.toml gives both their
+       layout, so every bench simulates them extracted, and the sparam and
+       noise posts fail on a run whose lna_core lacks the post-layout model
+       (kayfold/drawn.py).
+     - ``signoff run`` on signoff/lna_core.toml and signoff/aux_replica.toml
+       (SIGNOFF PASS, 2026-12-24); sparam and noise in the sign-off run;
+       tests/test_drawn.py
    * - C3
      - Found in simulation: the four-unit aux is about ten times too weak to
        cancel. At tt its IM3 current is 0.12 uA against 1.6 uA from M1's
@@ -346,3 +350,67 @@ Later cases
        Rd, Mp2), for 0.63 mW; 2.48% and 3.43% with every device's mismatch,
        over 30 seeds at tt.
      - ``make branch``, calibration note (The best code under mismatch)
+   * - C12
+     - Found on the drawn core, checking R21: signoff's extraction gives
+       every finger a device of its own and carries rfmode = 1 onto the 118
+       RF fingers and pre_layout = 0 onto all 238, so the RF model and the
+       post-layout fringe terms are kept, but the model's one gate
+       resistance an instance now goes to every finger. M1 gets 30 where the
+       layout draws 10 feeds, M2 40 for 10, the aux 48 for 24. On one M1
+       cell at 5.2 GHz the gate's real part falls from 53.8 to 32.9 ohm
+       (ngspice, one 15 um cell against its three fingers).
+     - moderate
+     - Not fixable in the project's netlist, which signoff makes (pending
+       row rf_gate_feeds, 'tool:'). The bench feeds puts (N - 1) rgo in
+       series with each finger of an N-finger feed, which gives 59.6 ohm on
+       that cell, slightly more than the schematic, and judges S21, NF, S11
+       and K again at every corner.
+     - bench feeds, rows s21_feeds, nf_feeds, s11_feeds and k_feeds;
+       tests/test_feeds.py
+   * - C13
+     - Found on the drawn core: K's minimum moved to 20 GHz and fell from
+       above 4 to 1.49 at ff_hot (drawn_core bench) and 1.62 at tt (sparam),
+       as |S22| rose to 0.98 there. Removing one pair of extracted
+       capacitors at a time showed the cause, the 24.8 fF between x and y
+       across M2; without it K's minimum is 4.97 at tt.
+     - serious
+     - Reduced: M2's sources leave below its fingers and its drains above,
+       so that no bar crosses the other net's strips. x to y is 21.4 fF and
+       K's minimum 2.06 at ff_hot and 2.51 at tt in the drawn_core bench.
+       The remaining 20.5 fF are the PCell's own source and drain strips,
+       set by M2's 200 um of width.
+     - ``signoff run signoff/lna_core.toml``; the k row in the sign-off run
+   * - C14
+     - Rt was rppd 20 um by 0.3 um, which the kit's PCell cannot draw (no
+       body shorter than 0.5 um), so LVS failed on its length.
+     - moderate
+     - Fixed: 27 um by 0.5 um, the same 7.4 ohm from the kit's 260 ohm a
+       square and 35 ohm um at each end.
+     - ``signoff run signoff/lna_core.toml``; iip3 and aux_depth in the
+       sign-off run
+   * - C15
+     - The sign-off extraction is capacitance only, so the replica's row
+       sees only device and connection errors. One extraction with
+       resistance, outside CI, moved the first drawn replica's trip by 1.7
+       to 5.3 LSB, because its wiring put 25 to 60 ohm in series with R_ref
+       (250 ohm) and much less with R_rep.
+     - moderate
+     - Fixed in the layout: wide straps and via arrays on every resistor
+       terminal, vrep, vthr and vdd taken at the resistors, and a doubled
+       vss rail; the shift with resistance is +0.18 to +0.43 LSB over the
+       five corners.
+     - a scratch copy of signoff/aux_replica.toml with parasitics = "rc",
+       2026-12-24, outside CI; replica_trip_shift in signoff/aux_replica.toml
+   * - C16
+     - Found on the drawn core: the depth at tt fell from 7.03 dB on the
+       schematic to 0.59 dB extracted. The native IM3 turns by about 45
+       degrees on both sidebands; removing the wiring capacitance makes it
+       worse, restoring the gate feeds or retuning Ld barely helps, and the
+       kit's pre-layout terms halve it, so the extracted devices carry it.
+     - serious
+     - Not fixed: the device group that turns the phase is to be found, and
+       the aux's gate network realigned to the drawn core's native phase.
+       The IIP3 row still holds at tt (2.82 dBm).
+     - iip3 at tt on the drawn core; cancellation note (The drawn core);
+       pending goal spec.aux_depth
+

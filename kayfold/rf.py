@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from kayfold import drawn, netlist
 from kayfold.wrdata import read_table
 
 BOLTZMANN = 1.380649e-23
@@ -357,10 +358,14 @@ def main(argv=None):
     codes.add_argument("kind", choices=("sparam", "noise"))
     codes.add_argument("folder")
     codes.add_argument("--codes", type=int, nargs="+", default=[0, 16, 31])
+    codes.add_argument("--drawn", metavar="CELL", action="append", default=[],
+                       help="fail unless the run's cells.spice holds CELL as extracted")
 
     args = parser.parse_args(argv)
     try:
         if args.command == "codes":
+            for cell in args.drawn:
+                drawn.require_extracted(Path(args.folder) / "cells.spice", cell)
             for name, value in code_figures(args.folder, args.codes, args.kind).items():
                 _print(name, value)
         elif args.command == "sparam":
@@ -382,7 +387,7 @@ def main(argv=None):
                 slope = im3_slope((time2, signal2, args.f1, args.f2, args.pin2),
                                   (time, signal, args.f1, args.f2, args.pin))
                 _print(args.prefix + "im3_slope", slope)
-    except MeasureError as error:
+    except (MeasureError, netlist.NetlistError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

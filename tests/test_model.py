@@ -384,6 +384,20 @@ def test_probe_copies_keep_every_instance_and_add_no_device():
         assert all(line[:1] in "xXgGeE*.+" or not line.strip() for line in copy.splitlines())
 
 
+def test_probe_core_finds_extracted_fingers_by_their_nets():
+    module = bench()
+    text = (ROOT / "tests" / "cases" / "model_extracted_core.spice").read_text()
+    core, units, unit = module.probe_core(text)
+    assert units == 3
+    assert unit.split()[0] == "sg13_lv_nmos" and "w=5u" in unit.split()
+    assert "Gprobe_gate gate s1 probe_gate 0 1" in core
+    assert "Gshift_aux vss auxg shift_aux" in core
+    with pytest.raises(module.FitDeckError, match="gate nets"):
+        module.probe_core(text.replace("X5 x auxg vss", "X5 x vb1 vss"))
+    with pytest.raises(module.FitDeckError, match="M1"):
+        module.probe_core(text.replace("X1 s1 gate x", "X1 s1 vb1 x"))
+
+
 def test_probe_copy_refuses_a_circuit_without_coils():
     module = bench()
     text = ".subckt kayfold_analog a b vss\nXcore a b x s1 y lna_core\n.ends kayfold_analog\n"

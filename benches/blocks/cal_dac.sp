@@ -18,6 +18,7 @@ Xdac d4 d3 d2 d1 d0 idac vdac vdd 0 aux_dac
 
 * replica gate as the load
 Xrep vdac ithr rep_en vrep vthr vdd 0 aux_replica
+Xwires 0 0 0 0 0 vrep vthr 0 wire_loads
 Vrepen rep_en 0 {vdd}
 Ithr vdd ithr 108u
 

@@ -24,6 +24,7 @@ Ren en rep_en 100
 Xdac d4 d3 d2 d1 d0 idac vdac vdd 0 aux_dac
 Vrepsup vddrep vdd 0
 Xrep vdac ithr rep_en vrep vthr vddrep 0 aux_replica
+Xwires 0 0 0 0 0 vrep vthr 0 wire_loads
 
 .control
 set num_threads=1

@@ -15,6 +15,7 @@ Ren en rep_en 100
 
 Xdac d4 d3 d2 d1 d0 idac vdac vdd 0 aux_dac
 Xrep vdac ithr rep_en vrep vthr vdd 0 aux_replica
+Xwires 0 0 0 0 0 vrep vthr 0 wire_loads
 
 * aux gate as in lna_core: rhigh, Rs and Cc to the fold node (at vdd here), 24 aux units with their drains at x
 Xraux vdac gaux 0 rhigh w=0.5u l=6u

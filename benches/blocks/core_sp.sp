@@ -16,6 +16,7 @@ XLo y ybias coil l={lo}
 XLt t 0 coil l={lt}
 Xbias iref en vb1 vb2 ithr idac vdd 0 lna_bias
 Xdut g s1 x y ybias rfout t vb1 vb2 vaux vdd 0 lna_core
+Xwires g s1 x y t 0 0 0 wire_loads
 .control
 set num_threads=1
 set wr_singlescale

@@ -176,6 +176,13 @@ class Circuit:
             line[0].lower() == "x" and instance(line)[2].lower() == "cparasitic"
             and any(used[node] == 1 for node in instance(line)[1] if node.lower() not in ("vss", "0")))]
 
+        # the replica's share of wire_loads goes to vss, since its nets would float
+        for index, line in enumerate(body):
+            if line[0].lower() == "x" and instance(line)[2].lower() == "wire_loads":
+                name, nodes, cell, params = instance(line)
+                nodes = ["vss" if used[node] == 1 else node for node in nodes]
+                body[index] = write_instance(name, nodes, cell, params)
+
         outer = ports(self.analog[0])
         for needed in ("rfin", "rfout", "iref", "en", "vdd_rf", "vss_rf", "vdd", "vss"):
             if needed not in outer:

@@ -55,7 +55,9 @@ Xunit unit_drain unit_gate 0 0 {unit}
 
 .control
 set num_threads=1
-option method=gear reltol={reltol}
+* KLU, because every AC run starts from an operating point that the extracted core reaches
+* only by gmin stepping, three times faster than with the default solver
+option method=gear reltol={reltol} klu
 set wr_singlescale
 set wr_vecnames
 {steps}

@@ -1,0 +1,41 @@
+"""SPICE netlist records, continuation lines joined, and the records of one subcircuit."""
+
+import re
+
+
+class NetlistError(RuntimeError):
+    pass
+
+
+def records(text):
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    return joined
+
+
+def _span(lines, name, source):
+    heads = [index for index, line in enumerate(lines) if re.match(rf"^\.subckt\s+{name}(\s|$)", line, re.I)]
+    if len(heads) != 1:
+        raise NetlistError(f"{source} holds {len(heads)} subcircuits {name}, not one")
+    for index in range(heads[0] + 1, len(lines)):
+        if lines[index].lower().startswith(".ends"):
+            return heads[0], index
+    raise NetlistError(f"{source}: subcircuit {name} has no .ends")
+
+
+def subcircuit(text, name, source="the netlist"):
+    """(head, body, tail) of subcircuit name, each a joined record."""
+    lines = records(text)
+    head, tail = _span(lines, name, source)
+    return lines[head], lines[head + 1:tail], lines[tail]
+
+
+def with_body(text, name, body, source="the netlist"):
+    """The netlist with subcircuit name's body records replaced."""
+    lines = records(text)
+    head, tail = _span(lines, name, source)
+    return "\n".join(lines[:head + 1] + list(body) + lines[tail:]) + "\n"

@@ -19,7 +19,7 @@ Kayfold is a 5.2 GHz folded-cascode low-noise amplifier for the 5 GHz receiver o
 
 ## Results
 
-Every figure below is from the schematic on the kit's RF device model (rfmode = 1 on M1, M2 and the aux; no layout is drawn yet) and was made by the sign-off run `signoff run signoff/kayfold.toml` inside `.ci/run` in a clean clone on 2026-12-24, on commit 5f80e84 (the commit after it changed only documents and signoff/pending), at the five locked corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 125 C, slow passives), ff_cold and ff_hot (1.32 V, -40 and 125 C, fast passives). The worst corner is named.
+The core and the replica are now drawn, and the sign-off run judges every bench on their extracted netlists (see Layout). Until that run is recorded here, every figure below is from the schematic on the kit's RF device model (rfmode = 1 on M1, M2 and the aux; no layout is drawn yet) and was made by the sign-off run `signoff run signoff/kayfold.toml` inside `.ci/run` in a clean clone on 2026-12-24, on commit 5f80e84 (the commit after it changed only documents and signoff/pending), at the five locked corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 125 C, slow passives), ff_cold and ff_hot (1.32 V, -40 and 125 C, fast passives). The worst corner is named.
 
 | Row | Limit | Worst | At | Best corner | Source | Status |
 |---|---|---|---|---|---|---|
@@ -50,7 +50,7 @@ The technique works at tt, where the whole circuit parks on code 28, the model's
 | CI, `.ci/run` in a clean clone, sign-off run included | 73 min 51 s wall, 409 min of CPU (401 user, 8.5 system), on 8 cores | `time bash .ci/run` with an empty HOME, 2026-12-24, on commit 5f80e84; SIGNOFF OPEN, exit 0 |
 | Transistor two-tone sweep over 32 codes at tt | about 30 min wall with four workers | `STUDY_WORKERS=4 signoff sim benches/study/study.toml study --corner tt_27`, 2026-12-24 |
 
-CI runs well past the 30 minutes it aims at. Since whole fits the model at every corner and seed, the 25 whole runs are most of its CPU time, and the faults check runs whole again at the five corners, clean and planted; signoff/kayfold.toml sets patience = 3 for it.
+CI runs well past the 30 minutes it aims at. Since whole fits the model at every corner and seed, the 25 whole runs are most of its CPU time, and the faults check runs whole again at the five corners, clean and planted; signoff/kayfold.toml sets patience = 5 for it, since the extracted core makes each transient run about twice as long (481 s of analysis for one whole run at tt with `signoff sim signoff/kayfold.toml whole --corner tt` on the first drawn core, 2026-12-24, against 173 to 257 s on the schematic).
 
 ## Blocks
 
@@ -67,9 +67,28 @@ CI runs well past the 30 minutes it aims at. Since whole fits the model at every
 | kayfold_analog | circuits/kayfold_analog.spice | rfin rfout iref en d4..d0 cmp_clk rep_en cmp vdd_rf vss_rf vdd vss |
 | kayfold | circuits/kayfold.spice | rfin rfout iref en clk done code4..code0 vdd vss |
 
-The schematics carry estimated wire loads (cparasitic) on the nets that matter. The kit's MOS subcircuit computes junction areas from w and ng when as and ad are left at 0, which every device here does. M1, M2 and the aux banks use the kit's RF model (rfmode = 1), whose gate resistance is per instance, so each is written as one instance per gate feed: M1 ten of 15 um (3 fingers), M2 ten of 20 um (4 fingers), the aux 24 of 10 um (2 fingers).
+The schematics of the undrawn blocks carry estimated wire loads (cparasitic) on the nets that matter. The drawn blocks, lna_core and aux_replica, carry none, since their extraction gives the wiring; their estimated loads sit in a cell of their own, wire_loads (circuits/wire_loads.spice), which kayfold_analog places beside them, and which the configurations that simulate the drawn blocks replace with an empty one (circuits/wire_loads_drawn.spice). The kit's MOS subcircuit computes junction areas from w and ng when as and ad are left at 0, which every device here does. M1, M2 and the aux banks use the kit's RF model (rfmode = 1), whose gate resistance is per instance, so each is written as one instance per gate feed: M1 ten of 15 um (3 fingers), M2 ten of 20 um (4 fingers), the aux 24 of 10 um (2 fingers).
 
 The top pins are rfin and rfout (50 ohm, AC coupled inside), vdd and vss, iref (50 uA sunk from the pin by the chip's bias), en (enable and calibration start), clk (20 MHz, running before en), done and code[4:0].
+
+## Layout
+
+The LNA core and the replica are drawn by one short gdstk script each, which places the kit's PCells one at a time and draws the wiring for that block. `make gds` writes build/gds/lna_core.gds and build/gds/aux_replica.gds (not committed). Each block has a configuration of kind analog of its own, with zero DRC errors, an LVS match and one row on the block alone at the five corners; signoff/kayfold.toml simulates both as extracted (capacitance only) in every bench.
+
+| Block | Script | Configuration | Row on the block alone |
+|---|---|---|---|
+| lna_core | layout/lna_core.py | signoff/lna_core.toml | S21 at 5.2 GHz of at least 10 dB, with its coils and the bias block (benches/blocks/drawn_core.sp) |
+| aux_replica | layout/aux_replica.py | signoff/aux_replica.toml | the replica's trip within 1 LSB of the schematic's at the same corner (benches/blocks/drawn_replica.sp) |
+
+In the core, M1, the aux bank and M2 sit in one column, with the fold node x as a Metal2 bar in every row, joined by Metal3 straps and a spine to Ct and Cc beside the column. Every NMOS row has its substrate tie strip directly below it. Each RF cell of the schematic is one PCell with its own poly strap, fed once from its row's gate bus. The replica is a row of its 48 units with a dummy at each end, R_rep and R_ref in the order rhigh, rsil, rsil, rhigh, and the mirror pair in the same order.
+
+![lna_core](doc/lna_core_layout.png)
+
+![aux_replica](doc/aux_replica_layout.png)
+
+Two of the kit's rules are also measured by the project's own script, `python3 -m kayfold.rules` (kayfold/rules.py), which signoff/kayfold.toml runs as the command bench rules: every part of an N+ area outside a well within 20 um of a substrate tie (LU.b), and the spaces beside wide lines on Metal1 to Metal5 and TopMetal2 (M1.e, Mn.e, Mn.f, TM2.bR). Each count is a row with a maximum of 0.
+
+The extraction gives every finger of an RF device a device of its own, with rfmode = 1 and pre_layout = 0, so the RF model's one gate resistance an instance goes to every finger. The bench feeds (benches/feeds.py) puts back one gate resistance a drawn feed and judges S21, NF, S11 and K again; the item stands in signoff/pending under rf_gate_feeds.
 
 ## Using it
 
@@ -78,7 +97,9 @@ Two commands do all the set-up and work on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make` | builds the sizing tables and the SAR, then runs the whole-circuit bench at tt and prints its figures |
-| `make test` | what CI runs: tables, SAR build, the pytest tests, the pending list and `signoff run signoff/kayfold.toml` |
+| `make test` | what CI runs: tables, SAR build, the GDS, the pytest tests, the pending list, `signoff run` on signoff/lna_core.toml and signoff/aux_replica.toml, then on signoff/kayfold.toml |
+| `make gds` | the two layouts, from layout/lna_core.py and layout/aux_replica.py |
+| `make png` | the layout pictures in doc/ |
 | `make search` | a plain Icarus run of the SAR against a modelled threshold, for a few thresholds |
 | `make study` | the calibration tracking study, outside CI (about 15 minutes on 8 cores) |
 | `make decompose` | the IM3 decomposition of the core at tt with typical, wcs and bcs passives, for the present core and the first cut, outside CI |
@@ -86,11 +107,11 @@ Two commands do all the set-up and work on a fresh machine:
 | `make law_check` | transistor two-tone sweeps at tt -40 C, tt 125 C and ff_cold that check the law, outside CI (about 20 minutes each) |
 | `make crossings` | each block's shortest bench at sf, fs and the slow-cold, fast-hot-low-supply and crossed-passive corners, outside CI |
 
-CI (`.ci/run`) installs what it uses and then calls `make test`. The Python scripts, measurements, the model and the tests need numpy, scipy (the model's spline and Bessel functions), scikit-rf (a cross-check of Rollett K) and pytest from PyPI (requirements.txt). The simulators come with the machine: ngspice 45 with its Icarus co-simulation bridge (d_cosim, ivlng), Icarus Verilog, and the ihp-sg13g2 kit under `PDK_ROOT`.
+CI (`.ci/run`) installs what it uses and then calls `make test`. The Python scripts, measurements, the model and the tests need numpy, scipy (the model's spline and Bessel functions), scikit-rf (a cross-check of Rollett K), pytest, gdstk (the layout scripts) and klayout (the kit's PCells, the rule script and the pictures) from PyPI (requirements.txt). The simulators come with the machine: ngspice 45 with its Icarus co-simulation bridge (d_cosim, ivlng), Icarus Verilog, and the ihp-sg13g2 kit under `PDK_ROOT`.
 
 ## Sign-off
 
-The project needs `signoff`, the machine's sign-off command, which runs the benches at the locked corners and holds every figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. The locked limits are an exact copy in signoff/kayfold.limits.toml; benches, cells and faults are in signoff/kayfold.toml.
+The project needs `signoff`, the machine's sign-off command, which runs the benches at the locked corners and holds every figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. The locked limits are an exact copy in signoff/kayfold.limits.toml; benches, cells and faults are in signoff/kayfold.toml. The drawn blocks have their own configurations, signoff/lna_core.toml and signoff/aux_replica.toml, which take the five corners from signoff/corners.toml.
 
 ## Documents
 
