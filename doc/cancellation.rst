@@ -543,7 +543,9 @@ parks on code 28 at tt, but the cancellation is nearly gone. The iip3 bench
 on the drawn core (``signoff sim signoff/kayfold.toml iip3 --corner tt``,
 2026-12-24) gives a worse-sideband OIP3 of 15.24 dBm at code 28 against
 14.65 dBm with the aux's gate at 0 V, a depth of 0.59 dB, and an IIP3 of
-2.82 dBm. The same two-tone decks on the schematic of the same circuit give
+2.82 dBm, as the sign-off run of 64d1c99 (2026-12-25) gave again. At the
+other corners that run gives 2.12 dB (ff_cold), 1.12 dB (ff_hot), -4.76 dB
+(ss_cold) and -2.88 dB (ss_hot). The same two-tone decks on the schematic of the same circuit give
 7.03 dB, so the loss comes from extraction and not from the layout's one
 circuit change (Rt).
 

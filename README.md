@@ -19,38 +19,43 @@ Kayfold is a 5.2 GHz folded-cascode low-noise amplifier for the 5 GHz receiver o
 
 ## Results
 
-The core and the replica are now drawn, and the sign-off run judges every bench on their extracted netlists (see Layout). Until that run is recorded here, every figure below is from the schematic on the kit's RF device model (rfmode = 1 on M1, M2 and the aux; no layout is drawn yet) and was made by the sign-off run `signoff run signoff/kayfold.toml` inside `.ci/run` in a clean clone on 2026-12-24, on commit 5f80e84 (the commit after it changed only documents and signoff/pending), at the five locked corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 125 C, slow passives), ff_cold and ff_hot (1.32 V, -40 and 125 C, fast passives). The worst corner is named.
+Every figure below was made by the sign-off run `signoff run signoff/kayfold.toml` inside `.ci/run` in a clean clone on 2026-12-25, on commit 64d1c99, at the five locked corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 125 C, slow passives), ff_cold and ff_hot (1.32 V, -40 and 125 C, fast passives). In that run lna_core and aux_replica are their layouts, extracted with capacitance only, and the other blocks are schematics; M1, M2 and the aux use the kit's RF device model (rfmode = 1). The worst corner is named. The Source column says whether a figure comes from the extracted core, the schematic or the model.
 
 | Row | Limit | Worst | At | Best corner | Source | Status |
 |---|---|---|---|---|---|---|
-| S21 at 5.2 GHz, worst of codes 0, 16, 31 | at least 10 dB | 10.155 dB | ss_cold (code 31) | 12.37 dB | schematic, RF model | met, 0.155 dB margin, extracted core not drawn yet |
-| Noise figure at 5.2 GHz | at most 5 dB | 3.20 dB | ss_hot | 1.95 dB | schematic, RF model | met, extracted core not drawn yet |
-| S11, 5.15 to 5.35 GHz | at most -8 dB | -12.46 dB | ff_hot | -15.34 dB | schematic, RF model | met, extracted core not drawn yet |
-| Rollett K, 0.1 to 20 GHz | above 1 | 4.10 | ff_cold | 4.99 | schematic, RF model | met, extracted core not drawn yet |
-| IIP3 at the parked code, worse sideband | at least -7 dBm | -0.12 dBm | ss_cold (code 18) | 11.01 dBm (tt, code 28) | schematic, RF model | met |
-| Depth: worse-sideband OIP3 at the parked code against the aux's gate at 0 V, -30 dBm a tone (goal at tt) | at least 6 dB | 6.73 dB at tt | | | schematic, RF model | met at tt (22.68 against 15.95 dBm at code 28); 4.81 (ff_cold), 2.85 (ff_hot), -2.53 (ss_cold) and -1.91 dB (ss_hot) at the other corners |
-| Gain of a -40 dBm tone after calibration, whole circuit | at least 10 dB | 10.11 dB | ss_hot (code 31) | 12.60 dB (ff_cold) | schematic, RF model | met, 0.11 dB margin (tt: 11.58 dB) |
-| Enable to done | at most 4 us | 3.2475 us | every corner and seed | | schematic, RF model | met |
-| Power at tt after calibration | at most 10 mW | 8.95 mW | tt | | schematic, RF model | met |
-| Parked code within 1 LSB of the model's best | at most 1 LSB | 21 LSB | ss_hot | 0 (tt, ff_hot) | model and schematic, RF model | met at tt, ff_cold (1) and ff_hot; missed at ss_cold (18) and ss_hot (21), and at 14 of 20 mismatch seeds (worst 29, ss_hot; tt 1 to 3, ff_cold 0 to 7, ff_hot 0); pending |
-| Model IIP3 against transistors at tt | within 3 dB | 2.42 dB | tt | | model and schematic, RF model | met (model 13.43 dBm, transistors 11.01 dBm at code 28) |
-| Stretch: IIP3 at tt | at least 0 dBm | 11.01 dBm | tt | | schematic, RF model | met |
-| Stretch: NF at tt | at most 3.5 dB | 2.43 dB | tt | | schematic, RF model | met |
+| S21 at 5.2 GHz, worst of codes 0, 16, 31 | at least 10 dB | 10.89 dB | ss_cold (code 31) | 13.00 dB (ff_hot) | extracted core and replica | met (schematic, last run: 10.155 dB) |
+| Noise figure at 5.2 GHz | at most 5 dB | 2.90 dB | ss_hot | 1.77 dB (ff_cold) | extracted core and replica | met |
+| S11, 5.15 to 5.35 GHz | at most -8 dB | -10.00 dB | ff_hot | -12.96 dB (ss_cold) | extracted core and replica | met |
+| Rollett K, 0.1 to 20 GHz | above 1 | 2.07 | ff_hot | 3.23 (ss_hot) | extracted core and replica | met (schematic: 4.10; design review, C13) |
+| The same four with one gate resistance a drawn feed (bench feeds) | as above | S21 10.70 dB, NF 3.04 dB, S11 -10.30 dB, K 2.43 | ss_cold, ss_hot, ff_hot, ff_hot | | extracted core, feeds restored | met; stands in for the tool row rf_gate_feeds |
+| IIP3 at the parked code, worse sideband | at least -7 dBm | -1.68 dBm | ss_cold (code 18) | 4.30 dBm (ff_hot, code 31) | extracted core and replica | met (tt 2.82 dBm at code 28) |
+| Depth: worse-sideband OIP3 at the parked code against the aux's gate at 0 V, -30 dBm a tone (goal at tt) | at least 6 dB | 0.59 dB at tt | | | extracted core and replica | missed, pending (schematic: 7.03 dB); 2.12 (ff_cold), 1.12 (ff_hot), -4.76 (ss_cold) and -2.88 dB (ss_hot) at the other corners |
+| Gain of a -40 dBm tone after calibration, whole circuit | at least 10 dB | 10.78 dB | ss_hot seed 3 (code 31) | 13.32 dB (ff_cold) | extracted core and replica | met (tt 12.36 dB) |
+| Enable to done | at most 4 us | 3.2475 us | every corner and seed | | extracted core and replica | met |
+| Power at tt after calibration | at most 10 mW | 8.95 mW | tt | | extracted core and replica | met |
+| Parked code within 1 LSB of the model's best | at most 1 LSB | 31 LSB | ss_hot | 0 (ff_hot) | model fitted on the extracted core, and the extracted core | met at ff_cold (1) and ff_hot; missed at tt (6), ss_cold (18) and ss_hot (31), and at 15 of 20 mismatch seeds (worst 31, ss_hot; tt 1 to 8, ff_cold 3 to 10, ff_hot 0); pending |
+| Model IIP3 against transistors at tt | within 3 dB | 0.70 dB | tt | | model fitted on the extracted core, and the extracted core | met (model 3.52 dBm, transistors 2.82 dBm at code 28; the model's best is 22) |
+| Stretch: IIP3 at tt | at least 0 dBm | 2.82 dBm | tt | | extracted core and replica | met |
+| Stretch: NF at tt | at most 3.5 dB | 2.19 dB | tt | | extracted core and replica | met |
+| Own rules: LU.b and wide-line spacing on both GDS | 0 of each | 0 | | | layouts | met; worst N+ to tie 6.0 um (lna_core) and 5.6 um (aux_replica) |
 
-The technique works at tt, where the whole circuit parks on code 28, the model's best, with 6.73 dB of depth. The transistors' own best code there is 26 (+11.96 dBm, 32-code sweep), so aiming at the model's best costs 1.0 dB of IIP3 at tt. The calibration now follows the model's best at tt, ff_cold and ff_hot: its reference is a copy of iref across R_ref in rsil against R_rep in rhigh, whose ratio rises with temperature (calibration note). At ss_cold and ss_hot there is no null for it to follow, because the native IM3 there is compressive or flat, and the calibration parks 18 and 21 codes from the model's best; those misses, the law's misses at sf and at tt below 5 C, and the best code moving from seed to seed are listed in signoff/pending with the design review's cases C5 to C11. Transistor sweeps at the four tt seeds show that the best code really moves with the seed. It follows the branch currents, about 1.6 codes for each percent of M1's current, and the replica cannot sense that. The bias diodes, which set most of that spread, are now four instances each. That halved it and keeps the transistors' best at the tt seeds within 25 to 31, but M1's own mismatch alone exceeds what 1 LSB allows (schematic, `make seed_check` and `make branch` on 2026-12-24; calibration note, The best code under mismatch). The planted fault "aux channel length doubled" fails cal_code at every corner (19 LSB at tt), but signoff cannot count it as caught while cal_code fails without it at the ss corners. The note on IM3 cancellation gives the decomposition, the attempts, the model against the transistors and the step check; the crossings note gives each block's bench at the corners between the locked ones.
+The drawn blocks pass DRC and LVS in their own configurations (SIGNOFF PASS for lna_core, 25024 um2, S21 of the core alone met at every corner, and for aux_replica, 5947 um2, trip within 1 LSB of the schematic's at every corner).
+
+Drawing the core cost the technique most of its depth. On the schematic of the same circuit the aux nulls both sidebands at tt with 7.03 dB of depth; on the extracted core the native IM3 turns by about 45 degrees on both sidebands, and that quadrature is out of the aux's reach, so the depth at tt is 0.59 dB. The wiring capacitance is not the cause, and the extracted devices themselves are (IM3 cancellation, The drawn core; design review, C16). The IIP3 row still holds at every corner, and the cancellation has to be realigned to the drawn core's native phase. With the null gone the model's best code at tt moved to 22 while the calibration parks on 28, so cal_code now misses at tt as well as at the ss corners, where there is no null to follow (calibration note). The planted fault "aux channel length doubled" fails cal_code at tt (24 LSB), ff_cold (16) and ff_hot (10), but at ss_cold and ss_hot it leaves the model's best on the parked code, and signoff cannot count it as caught while cal_code fails without it. The planted substrate-tie fault is caught by the own LU.b row and the M1-bias fault by s21.
 
 ## Run times
 
 | Run | Time | Source |
 |---|---|---|
-| One whole-circuit run (calibration and tone) on the RF model | 173 to 257 s of ngspice analysis time, on one thread, with eight runs sharing 8 cores | the whole bench's analysis_s in the sign-off run of 2026-12-24 on 5f80e84, every corner and seed |
-| The model's fit and evaluation that whole runs after it, at one corner | 262 to 532 s wall with four fits sharing 8 cores | run time printed by the law bench, `signoff sim -j 4 benches/law/law.toml law`, 2026-12-24 |
-| One two-tone run of kayfold_analog at 1 ps on the RF model | about 2 min on one thread | iip3 bench at tt, 2026-12-24 |
-| Model bench at tt (calibration, fit deck, three two-tone runs) | 23 min wall with seven other runs on 8 cores | `signoff sim signoff/kayfold.toml model --corner tt`, 2026-12-24 |
-| CI, `.ci/run` in a clean clone, sign-off run included | 73 min 51 s wall, 409 min of CPU (401 user, 8.5 system), on 8 cores | `time bash .ci/run` with an empty HOME, 2026-12-24, on commit 5f80e84; SIGNOFF OPEN, exit 0 |
+| One whole-circuit run (calibration and tone) on the RF model, schematic | 173 to 257 s of ngspice analysis time, on one thread, with eight runs sharing 8 cores | the whole bench's analysis_s in the sign-off run of 2026-12-24 on 5f80e84, every corner and seed |
+| The same on the extracted core and replica, with the KLU solver | 304 to 358 s | the whole bench's analysis_s in the sign-off run of 2026-12-25 on 64d1c99, every corner and seed |
+| The model's fit and evaluation that whole runs after it, at one corner, schematic | 262 to 532 s wall with four fits sharing 8 cores | run time printed by the law bench, `signoff sim -j 4 benches/law/law.toml law`, 2026-12-24 |
+| One two-tone run of kayfold_analog at 1 ps on the RF model | about 2 min on one thread on the schematic, about 6 min on the extracted core | iip3 bench at tt, 2026-12-24, on each |
+| Model bench at tt (calibration, fit deck, three two-tone runs), schematic | 23 min wall with seven other runs on 8 cores | `signoff sim signoff/kayfold.toml model --corner tt`, 2026-12-24 |
+| CI, `.ci/run` in a clean clone, the three sign-off runs included | 108 min 5 s wall, 532 min of CPU (499 user, 33 system), on 8 cores | `time bash .ci/run` with an empty HOME, 2026-12-25, on commit 64d1c99; SIGNOFF PASS lna_core and aux_replica, SIGNOFF OPEN kayfold, exit 0 |
 | Transistor two-tone sweep over 32 codes at tt | about 30 min wall with four workers | `STUDY_WORKERS=4 signoff sim benches/study/study.toml study --corner tt_27`, 2026-12-24 |
 
-CI runs well past the 30 minutes it aims at. Since whole fits the model at every corner and seed, the 25 whole runs are most of its CPU time, and the faults check runs whole again at the five corners, clean and planted; signoff/kayfold.toml sets patience = 5 for it, since the extracted core makes each transient run about twice as long (481 s of analysis for one whole run at tt with `signoff sim signoff/kayfold.toml whole --corner tt` on the first drawn core, 2026-12-24, against 173 to 257 s on the schematic).
+CI runs well past the 30 minutes it aims at. Since whole fits the model at every corner and seed, the 25 whole runs are most of its CPU time, and the faults check runs whole again at the five corners with the planted aux; signoff/kayfold.toml sets patience = 5 for it, since the extracted core makes each run slower.
 
 ## Blocks
 
