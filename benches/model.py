@@ -72,7 +72,7 @@ def probe_core(text):
     between x and vss.
     """
     head, body, tail = subcircuit(text, "lna_core", "the netlist")
-    devices = [line.split() for line in body if re.match(r"^X\S+\s+(\S+\s+){4}sg13_lv_nmos(\s|$)", line, re.I)]
+    devices = [words for words in netlist.mos_devices(body) if words[5].lower() == "sg13_lv_nmos"]
     units = [words for words in devices if {words[1], words[3]} == {"x", "s1"}]
     aux = {words[2] for words in devices if {words[1], words[3]} == {"x", "vss"}}
     if len(aux) != 1:

@@ -7,7 +7,7 @@ resistor of (N/k - 1) rgo in series with each extracted device of k fingers rest
 drawn feed.
 """
 
-from kayfold.netlist import NetlistError, subcircuit, with_body
+from kayfold.netlist import MOS, NetlistError, subcircuit, with_body
 
 # rgo of the kit's sg13_lv devices with rfmode = 1 (sg13g2_moslv_parm.lib)
 RGO_OHM = {"sg13_lv_nmos": 40.0, "sg13_lv_pmos": 22.0}
@@ -19,8 +19,10 @@ class FeedError(NetlistError):
 
 def _rf_device(line):
     """(name, nodes, model, parameters) of an RF-model MOS line, or None."""
+    if not MOS.match(line):
+        return None
     words = line.split()
-    if len(words) < 6 or not words[0].lower().startswith("x") or words[5].lower() not in RGO_OHM:
+    if words[5].lower() not in RGO_OHM:
         return None
     parameters = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
     if parameters.get("rfmode") != "1":

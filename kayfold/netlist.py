@@ -3,6 +3,10 @@
 import re
 
 
+# an instance of the kit's MOS subcircuit: X name, drain, gate, source, body, model
+MOS = re.compile(r"^X\S*(\s+\S+){4}\s+sg13_(lv|hv)_(nmos|pmos)(\s|$)", re.I)
+
+
 class NetlistError(RuntimeError):
     pass
 
@@ -39,3 +43,8 @@ def with_body(text, name, body, source="the netlist"):
     lines = records(text)
     head, tail = _span(lines, name, source)
     return "\n".join(lines[:head + 1] + list(body) + lines[tail:]) + "\n"
+
+
+def mos_devices(body):
+    """The words of every kit MOS instance among a subcircuit's records."""
+    return [line.split() for line in body if MOS.match(line)]
