@@ -40,15 +40,22 @@ whole: tables rtl gds
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The drawn blocks' runs are short and go beside the whole design's, whose planted
+# faults leave most cores idle at its end; each prints its log once it is done.
 signoff: tables rtl gds
-	for cell in $(DRAWN); do $(SIGNOFF) run signoff/$$cell.toml || exit 1; done
-	$(SIGNOFF) run $(CONFIG)
+	mkdir -p build/logs
+	status=0; \
+	for cell in $(DRAWN); do ($(SIGNOFF) run signoff/$$cell.toml > build/logs/$$cell.log 2>&1; echo $$? > build/logs/$$cell.status) & done; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	wait; \
+	for cell in $(DRAWN); do echo "--- signoff run signoff/$$cell.toml"; cat build/logs/$$cell.log; \
+	  [ "$$(cat build/logs/$$cell.status)" = 0 ] || status=1; done; \
+	exit $$status
 
 test: tables rtl gds pytest
 	@echo "--- signoff/pending"
 	@cat signoff/pending
-	for cell in $(DRAWN); do $(SIGNOFF) run signoff/$$cell.toml || exit 1; done
-	$(SIGNOFF) run $(CONFIG)
+	$(MAKE) signoff
 
 study: rtl
 	$(SIGNOFF) sim benches/study/study.toml study

@@ -6,6 +6,7 @@ import os
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,6 +18,7 @@ from kayfold.rf import MeasureError  # noqa: E402
 from kayfold.wholecircuit import SOURCE_OHM, BenchError, calibrate, environment, iip3_at  # noqa: E402
 
 TEMPLATE = ROOT / "benches" / "model" / "fit.sp"
+DEVICES_TEMPLATE = ROOT / "benches" / "model" / "devices.sp"
 ANALOG = ROOT / "circuits" / "kayfold_analog.spice"
 CODES = range(32)
 RELTOL = 1e-4
@@ -39,16 +41,13 @@ INJECTIONS = {"m1": ("x", "s1"), "m2": ("x", "y"), "aux": ("x", "vss")}
 STATE = ["i(l.xdut.xls.l1)", "i(l.xdut.xlo.l1)", "i(l.xdut.xld.l1)", "v(vdd_rf)", "v(shift_y)", "v(shift_s1)",
          "v(m1_gate)", "v(s1)", "v(x)", "v(xdut.vb2)", "v(xdut.y)",
          "v(xdut.ybias)", "v(xdut.xcore.auxg)"]
-NODES = ["v(rfout)", "v(m1_gate)", "v(s1)", "v(x)", "v(xdut.vb2)",
-         "v(xdut.xcore.auxg)", "v(xdut.y)"]
 
 # nets brought out of the copies: the three shift controls, and M1's gate, source and drain for its unit
 EXPOSED = ["shift_y", "shift_s1", "shift_aux", "m1_gate", "s1", "x"]
 UNIT_OFFSETS = [0.01 * step for step in range(-4, 5)]
 
-# every frequency the model reads lies on this grid
-AC_GRID = "lin 106 0.1g 10.6g"
-AC_DC = "lin 1 1k 1k"
+# the AC source behind each drive of the network; the aux gate is driven through its shift
+SOURCES = {"source": "vsource", "auxg": "vshift_aux"}
 
 
 class FitDeckError(RuntimeError):
@@ -66,27 +65,33 @@ def subcircuit(text, name, source):
 def probe_core(text):
     """lna_core as lna_core_probed: M1's gate as a port, a probe from it to s1, a shift into the aux gate.
 
-    Returns the subcircuit text, the count of M1 instances and the first one's model and sizes.
-    M1 and the aux are found by their nets, since an extracted netlist renumbers the devices and
-    may swap a finger's drain and source: M1 is every NMOS between x and s1, the aux every NMOS
-    between x and vss.
+    Returns the subcircuit text, the count of M1 instances, the first one's model and sizes,
+    and the aux devices on the device deck's nets (drain bank_drain, gate bank_gate, the rest
+    on ground). M1 and the aux are found by their nets, since an extracted netlist renumbers
+    the devices and may swap a finger's drain and source: M1 is every NMOS between x and s1,
+    the aux every NMOS between x and vss.
     """
     head, body, tail = subcircuit(text, "lna_core", "the netlist")
     devices = [words for words in netlist.mos_devices(body) if words[5].lower() == "sg13_lv_nmos"]
     units = [words for words in devices if {words[1], words[3]} == {"x", "s1"}]
-    aux = {words[2] for words in devices if {words[1], words[3]} == {"x", "vss"}}
-    if len(aux) != 1:
-        raise FitDeckError(f"lna_core's aux devices from x to vss have {len(aux)} gate nets, not one")
+    aux = [words for words in devices if {words[1], words[3]} == {"x", "vss"}]
+    gates = {words[2] for words in aux}
+    if len(gates) != 1:
+        raise FitDeckError(f"lna_core's aux devices from x to vss have {len(gates)} gate nets, not one")
+    if any(words[4] != "vss" for words in aux):
+        raise FitDeckError("lna_core's aux devices do not all have their body on vss")
     if not units or any(unit[2] != units[0][2] or unit[4] != units[0][4] for unit in units):
         raise FitDeckError("lna_core has no M1 devices from x to s1 on one gate and body")
-    gate = units[0][2]
+    gate, aux_gate = units[0][2], gates.pop()
     words = head.split()
     out = [" ".join([words[0], "lna_core_probed"] + words[2:] + ["probe_gate", gate, "shift_aux"])]
     out += body
     out.append(f"Gprobe_gate {gate} s1 probe_gate 0 1")
-    out.append(f"Gshift_aux vss {aux.pop()} shift_aux 0 {model.AUX_SHIFT_SIEMENS:g}")
+    out.append(f"Gshift_aux vss {aux_gate} shift_aux 0 {model.AUX_SHIFT_SIEMENS:g}")
     out.append(tail)
-    return "\n".join(out) + "\n", len(units), " ".join(units[0][5:])
+    nets = {"x": "bank_drain", aux_gate: "bank_gate", "vss": "0"}
+    bank = [" ".join([f"{words[0]}_bank"] + [nets[net] for net in words[1:5]] + words[5:]) for words in aux]
+    return "\n".join(out) + "\n", len(units), " ".join(units[0][5:]), bank
 
 
 def probe_copy(text):
@@ -138,76 +143,115 @@ def probe_copy(text):
     return "\n".join(out) + "\n", probes, coils
 
 
-def code_steps(code, vdd, probes, sweeps):
-    steps = [f"* code {code}"]
-    for bit in range(5):
-        steps.append(f"alter ed{bit} gain = {code >> bit & 1}")
+def bit_sources():
+    """Each code bit as vdd times bit b of the level of vcode, plus a half LSB so that floor() never sits on an edge."""
+    lines = []
+    for bit in range(4, -1, -1):
+        low, high = 2 ** bit, 2 ** (bit + 1)
+        lines.append(f"Bd{bit} d{bit}_source 0 v = v(vdd) * (floor(v(code) / {low} + {0.5 / low:g})"
+                     f" - 2 * floor(v(code) / {high} + {0.5 / high:g}))")
+    return "\n".join(lines)
 
-    # operating point as a one-point sweep, so that wrdata has a scale
-    steps.append("dc vidle 0 0 1")
-    steps.append(f"wrdata op_{code}.txt {' '.join(STATE)}")
-    steps.append("destroy all")
 
-    # device sweeps at the terminal the signal drives
-    if sweeps:
-        for index, shift in enumerate(M1_SHIFTS):
-            steps.append(f"alter vshift_s1 dc = {shift:g}")
-            steps.append("dc " + M1_SWEEP.format(low=vdd - M1_SPAN, high=vdd + M1_SPAN))
-            steps.append(f"wrdata m1_{code}_{index}.txt {' '.join(STATE)}")
-            steps.append("destroy all")
-        steps.append("alter vshift_s1 dc = 0")
-        steps.append("dc " + M2_SWEEP.format(low=vdd - M2_SPAN, high=vdd + M2_SPAN))
-        steps.append(f"wrdata m2_{code}.txt {' '.join(STATE)}")
-        steps.append("destroy all")
+def analysis(command, table, columns):
+    return [command, f"wrdata {table} {' '.join(columns)}", "destroy all"]
 
-        steps.append("dc " + AUX_SWEEP.format(low=vdd - AUX_SPAN, high=vdd + AUX_SPAN))
-        steps.append(f"wrdata aux_{code}.txt {' '.join(STATE)}")
-        steps.append("destroy all")
 
-        # M1's gate capacitance against vgs, on one unit at M1's operating point
-        steps.append("alter vunit_offset acmag = 1")
-        for index, offset in enumerate(UNIT_OFFSETS):
-            steps.append(f"alter vunit_offset dc = {offset:g}")
-            steps.append(f"ac lin 1 {model.F1:g} {model.F1:g}")
-            steps.append(f"wrdata unit_{index}.txt i(vunit_offset)")
-            steps.append("destroy all")
-        steps.append("alter vunit_offset dc = 0")
-        steps.append("alter vunit_offset acmag = 0")
+def sweep_steps(code, vdd):
+    """M1, M2 and the aux swept at the terminal the signal drives, at one code."""
+    steps = [f"* device sweeps at code {code}", f"alter vcode dc = {code}"]
+    for index, shift in enumerate(M1_SHIFTS):
+        steps.append(f"alter vshift_s1 dc = {shift:g}")
+        steps += analysis("dc " + M1_SWEEP.format(low=vdd - M1_SPAN, high=vdd + M1_SPAN),
+                          f"m1_{code}_{index}.txt", STATE)
+    steps.append("alter vshift_s1 dc = 0")
+    steps += analysis("dc " + M2_SWEEP.format(low=vdd - M2_SPAN, high=vdd + M2_SPAN), f"m2_{code}.txt", STATE)
+    steps += analysis("dc " + AUX_SWEEP.format(low=vdd - AUX_SPAN, high=vdd + AUX_SPAN), f"aux_{code}.txt", STATE)
+    return steps
 
-    # network transfers, one excitation at a time
-    for drive in ["source"] + probes:
-        source = "vsource" if drive == "source" else f"vprobe_{drive}"
+
+def network_steps(code, drives):
+    """One AC sweep for each drive at one code, one excitation at a time."""
+    steps = [f"* network at code {code}", f"alter vcode dc = {code}"]
+    for drive in drives:
+        source = SOURCES.get(drive, f"vprobe_{drive}")
         steps.append(f"alter {source} acmag = 1")
-        steps.append(f"ac {AC_GRID}")
-        steps.append(f"wrdata ac_{code}_{drive}.txt {' '.join(NODES)}")
-        steps.append("destroy all")
-        if drive in model.DEVICES:
-            steps.append(f"ac {AC_DC}")
-            steps.append(f"wrdata dc_{code}_{drive}.txt {' '.join(NODES)}")
-            steps.append("destroy all")
+        steps += analysis(model.sweep_of(drive).command(), f"ac_{code}_{drive}.txt", model.NODES)
         steps.append(f"alter {source} acmag = 0")
     return steps
 
 
-def fit_deck(header, netlist, vdd, codes=CODES):
-    core, units, unit = probe_core(Path(netlist).read_text())
+def fit_deck(header, netlist, vdd, codes=CODES, noise=True):
+    """The fit deck's text and what the reader and the device deck need to know of the circuit."""
+    try:
+        codes = model.contiguous(codes)
+    except model.ModelError as error:
+        raise FitDeckError(str(error)) from error
+    core, units, unit, bank = probe_core(Path(netlist).read_text())
     analog, probes, coils = probe_copy(ANALOG.read_text())
-    steps = []
-    for code in codes:
-        steps += code_steps(code, vdd, probes, code == model.sweep_code(codes))
+    if set(coils) != set(model.COILS):
+        raise FitDeckError(f"kayfold_analog's coils are {sorted(coils)}, not {sorted(model.COILS)}")
+    check = model.check_code(codes)
+
+    steps = ["* operating point at every code, each from the one before",
+             *analysis(f"dc vcode {codes[0]} {codes[-1]} 1", "state.txt", STATE)]
+    steps += sweep_steps(model.sweep_code(codes), vdd)
+    for code in model.network_codes(codes):
+        steps += network_steps(code, list(model.DRIVES) + (list(coils) if noise else []))
+    if check is not None:
+        steps += network_steps(check, ["source", *model.DEVICES])
     deck = TEMPLATE.read_text().format(
-        header=header, netlist=netlist, core=core, analog=analog, vdd=vdd, source_ohm=SOURCE_OHM, unit=unit,
-        drives="\n".join(f"Vprobe_{name} probe_{name} 0 dc 0 ac 0" for name in probes),
+        header=header, netlist=netlist, core=core, analog=analog, vdd=vdd, source_ohm=SOURCE_OHM,
+        bits=bit_sources(), drives="\n".join(f"Vprobe_{name} probe_{name} 0 dc 0 ac 0" for name in probes),
         probe_ports=" ".join([f"probe_{name}" for name in probes] + EXPOSED),
         reltol=RELTOL, steps="\n".join(steps),
     )
-    return deck, {"coils": coils, "units": units, "offsets": UNIT_OFFSETS, "shifts": len(M1_SHIFTS)}
+    circuit = {"coils": coils, "units": units, "offsets": UNIT_OFFSETS, "shifts": len(M1_SHIFTS), "noise": noise}
+    return deck, circuit, {"unit": unit, "bank": bank}
 
 
-def run_fit(folder, header, netlist, vdd, codes=CODES):
-    """Run the fit deck in folder and return the model's inputs read back from it."""
-    deck, circuit = fit_deck(header, netlist, vdd, codes)
+def device_deck(header, devices, states, codes):
+    """The aux bank at every code's gate and drain levels, and one M1 unit at the sweep code's, as their own circuit.
+
+    Both see only ideal sources, so each analysis solves a few dozen devices instead of the
+    whole circuit. At a mismatch seed they draw their own mismatch, not that of the devices
+    in the circuit; the network takes only the bank's change of admittance between codes.
+    """
+    middle = model.sweep_code(codes)
+    grid = model.sweep_of("aux").command()
+    steps = []
+    for code in codes:
+        state = states[code]
+        steps += [f"* aux bank at code {code}",
+                  f"alter vbank_gate dc = {state['v(xdut.xcore.auxg)']:.9g}",
+                  f"alter vbank_drain dc = {state['v(x)']:.9g}"]
+        for terminal in ("gate", "drain"):
+            steps.append(f"alter vbank_{terminal} acmag = 1")
+            steps += analysis(grid, f"bank_{code}_{terminal}.txt", ["i(vbank_gate)", "i(vbank_drain)"])
+            steps.append(f"alter vbank_{terminal} acmag = 0")
+
+    # M1's gate capacitance against vgs, on one unit at M1's operating point
+    steps += ["* M1 unit", "alter vunit_offset acmag = 1"]
+    for index, offset in enumerate(UNIT_OFFSETS):
+        steps.append(f"alter vunit_offset dc = {offset:g}")
+        steps += analysis(f"ac lin 1 {model.F1:g} {model.F1:g}", f"unit_{index}.txt", ["i(vunit_offset)"])
+    state = states[middle]
+    return DEVICES_TEMPLATE.read_text().format(
+        header=header, bank="\n".join(devices["bank"]), unit=devices["unit"],
+        unit_gate=f"{state['v(m1_gate)'] - state['v(s1)']:.9g}", unit_drain=f"{state['v(x)'] - state['v(s1)']:.9g}",
+        reltol=RELTOL, steps="\n".join(steps),
+    )
+
+
+def run_fit(folder, header, netlist, vdd, codes=CODES, noise=True):
+    """Run the fit deck and then the device deck in folder, and return the model's inputs read back from them.
+
+    Without noise the coils are not driven, and the fits carry no noise figure.
+    """
+    deck, circuit, devices = fit_deck(header, netlist, vdd, codes, noise)
     run(deck, folder, "fit")
+    codes = model.contiguous(codes)
+    run(device_deck(header, devices, model.read_state(folder, codes), codes), folder, "devices")
     return model.read_fit(folder, codes, **circuit)
 
 
@@ -216,11 +260,13 @@ def main():
     folder, header, netlist, vdd = environment()
     if "SIGNOFF_TEMP" not in os.environ:
         raise BenchError("not run by signoff: SIGNOFF_TEMP unset")
-    code = int(calibrate(folder, header, netlist, vdd)["code"])
-
-    fit = run_fit(folder / "fit", header, netlist, vdd)
+    # the calibration and the fit share nothing, so they go side by side, one ngspice each
+    with ThreadPoolExecutor(2) as pool:
+        calibration = pool.submit(calibrate, folder, header, netlist, vdd, parked=True)
+        fitting = pool.submit(run_fit, folder / "fit", header, netlist, vdd)
+        code, fit = int(calibration.result()["code"]), fitting.result()
     figures = model.evaluate(fit, float(os.environ["SIGNOFF_TEMP"]))
-    transistor = iip3_at(folder, header, netlist, vdd, code)
+    transistor = iip3_at(folder, header, netlist, vdd, code, levels=(model.TONE_DBM,), depth=False)
 
     parked = figures["codes"][code]
     result = {

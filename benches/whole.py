@@ -2,12 +2,14 @@
 """Kayfold whole-circuit bench: enable, calibrate, park the code and amplify a -40 dBm tone.
 
 The model is then fitted at the same corner and seed, and code_error_lsb is the
-distance of the parked code from the model's best-IIP3 code.
+distance of the parked code from the model's best-IIP3 code. At a mismatch seed the
+rows read only the calibration time and the code, so the run ends once the code is parked.
 """
 
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,9 +26,12 @@ def main():
     folder, header, netlist, vdd = environment()
     if "SIGNOFF_TEMP" not in os.environ:
         raise BenchError("not run by signoff: SIGNOFF_TEMP unset")
-    result = calibrate(folder, header, netlist, vdd)
-
-    figures = model.evaluate(run_fit(folder / "fit", header, netlist, vdd), float(os.environ["SIGNOFF_TEMP"]))
+    # the calibration and the model's fit share nothing, so they go side by side, one ngspice each
+    with ThreadPoolExecutor(2) as pool:
+        calibration = pool.submit(calibrate, folder, header, netlist, vdd, parked=bool(os.environ.get("SIGNOFF_SEED")))
+        fitting = pool.submit(run_fit, folder / "fit", header, netlist, vdd, noise=False)
+        result, fit = calibration.result(), fitting.result()
+    figures = model.evaluate(fit, float(os.environ["SIGNOFF_TEMP"]))
     code = int(result["code"])
     result["model_best_code"] = figures["best_code"]
     result["code_error_lsb"] = abs(code - figures["best_code"])

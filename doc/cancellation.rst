@@ -346,14 +346,41 @@ and seed through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, with kayfold_analog as
 its first drawing instance, so that its devices draw the same mismatch as the
 whole-circuit run.
 
-The network is the circuit linearised by ngspice at each code, so every
-device's RF-model admittance and every parasitic stays in it. The fit deck
-includes a copy of kayfold_analog with zero-DC current sources beside each
-nonlinear element (M1 from x to s1, M2 from x to y, the aux bank from x to
-vss, M1's gate charge from its gate to s1) and zero-DC voltage sources in
-the coils. AC runs, one drive at a time, give the transfer H(drive, probe, f)
-to every controlling voltage and to rfout at f1, f2, 2f1-f2, 2f2-f1, 2f1,
-2f2, f1+f2, f2-f1 and near DC.
+The network is the circuit linearised by ngspice, so every device's RF-model
+admittance and every parasitic stays in it. The fit deck includes a copy of
+kayfold_analog with zero-DC current sources beside each nonlinear element (M1
+from x to s1, M2 from x to y, the aux bank from x to vss, M1's gate charge
+from its gate to s1) and zero-DC voltage sources in the coils. AC runs, one
+drive at a time, give the transfer H(drive, probe, f) to every controlling
+voltage and to rfout at f1, f2, 2f1-f2, 2f2-f1, 2f1, 2f2, f1+f2, f2-f1 and
+near DC.
+
+Between codes only the aux bank's bias moves, so the deck solves the network
+at three codes only (16, 24 and 31) and carries it to the others through the
+bank's change of admittance. The bank is a two-port between its gate and x,
+and a deck of its own (benches/model/devices.sp, the bank's extracted fingers
+between two ideal sources) gives its admittance Y at every code's gate and
+drain levels. With Z the responses to a unit current into the gate and into
+x, which the drive of the aux gate and the aux's own injection give, the
+ports of the changed network settle at (1 + Z_pp dY)^-1 v0_p and every node
+at v0 - Z dY v_p. A code is carried from the solved code whose aux current is
+nearest, because the aux's current through Ld's resistance also moves x and
+M2's current slightly (0.15 mV and 0.13% between codes 16 and 31 at tt), which
+the two-port leaves out. At code 28 the network is solved once more, and the
+model's gain and each sideband's IIP3 there must agree with the carried
+network's within 0.02 dB, or the fit fails.
+
+ngspice takes no list of frequencies for an AC run and solves the operating
+point again for each one, on the extracted core by gmin stepping. Each drive
+therefore gets one linear sweep that holds all the frequencies it needs: the
+devices' drives run from 1 kHz in 0.1 GHz steps to 10.6 GHz, 107 points of
+which the model reads nine, the source 5.2 to 5.4 GHz (``ac lin 2`` gives a
+single point), and each coil 5.2 GHz, for the noise figure. The sweeps sit
+1 kHz above the mixing products, so that DC is read at 1 kHz, where every
+coupling capacitor is open; the reader checks the count and the frequency of
+every point. The operating points of all 32 codes come from one DC sweep of
+the code, each from the one before. The whole bench reads no noise figure, so
+its fit does not drive the coils.
 
 The nonlinear elements are:
 

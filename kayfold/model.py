@@ -509,7 +509,7 @@ PROBES = {
 
 
 def sweep_code(codes):
-    """The code at which M1 and M2 are swept: the middle one.
+    """The code at which M1 and M2 are swept and the network is solved: the middle one.
 
     The aux moves M1's and M2's currents by under 0.5% over the window, and their
     fitted coefficients by under 1%, so one sweep serves every code.
@@ -518,13 +518,82 @@ def sweep_code(codes):
     return codes[len(codes) // 2]
 
 
+def network_codes(codes):
+    """The codes at which the fit deck solves the network: the sweep code, the top one and one halfway between.
+
+    The aux current grows about exponentially with the code, and with it the bias that the
+    aux moves (x, and M2's current, through the resistance of Ld), so the solved codes are
+    closest together near the top. Every other code is carried from the solved one whose
+    aux current is nearest.
+    """
+    middle, top = sweep_code(codes), max(codes)
+    return sorted({middle, (middle + top + 1) // 2, top})
+
+
+def check_code(codes):
+    """The code at which the carried network is checked against one solved there, or None.
+
+    It lies halfway between the two highest solved codes, where a carried code is farthest
+    in aux current from the code it was carried from.
+    """
+    solved = network_codes(codes)
+    check = (solved[-2] + solved[-1] + 1) // 2 if len(solved) > 1 else solved[0]
+    return None if check in solved else check
+
+
+# AC sweeps of the fit deck
+# ngspice takes no list of frequencies and solves the operating point again for every
+# sweep, so each drive gets one linear sweep that holds every frequency the model reads.
+# The grid sits 1 kHz above the mixing products, so that DC is read at 1 kHz, where
+# every coupling capacitor is open.
+AC_STEP = F2 - F1
+AC_OFFSET = 1e3
+GRID_POINTS = round(2 * F2 / AC_STEP) + 1
+
+
+@dataclass(frozen=True)
+class Sweep:
+    """An ngspice 'ac lin' sweep: points from first to last."""
+    points: int
+    first: float
+    last: float
+
+    def command(self):
+        return f"ac lin {self.points} {self.first:.12g} {self.last:.12g}"
+
+    def frequencies(self):
+        return self.first + AC_STEP * np.arange(self.points)
+
+
+def sweep_of(drive):
+    """The AC sweep of one drive: the source at the tones, a coil at f1 (for the noise figure), the rest on the grid.
+
+    ngspice gives a single point for 'ac lin 2', so the source's sweep runs to 2 f2 - f1.
+    """
+    if drive == "source":
+        return Sweep(3, F1 + AC_OFFSET, 2 * F2 - F1 + AC_OFFSET)
+    if drive in COILS:
+        return Sweep(1, F1 + AC_OFFSET, F1 + AC_OFFSET)
+    return Sweep(GRID_POINTS, AC_OFFSET, 2 * F2 + AC_OFFSET)
+
+
 OP_COLUMNS = [*OP_CURRENTS.values(), "v(vdd_rf)", "v(m1_gate)", "v(s1)", "v(x)", "v(xdut.vb2)",
               "v(xdut.y)", "v(xdut.ybias)", "v(xdut.xcore.auxg)"]
+
+# the network's node voltages, and the two ports through which the aux changes it between codes
+NODES = ["v(rfout)", "v(m1_gate)", "v(s1)", "v(x)", "v(xdut.vb2)", "v(xdut.xcore.auxg)", "v(xdut.y)"]
+AUX_PORTS = ("v(xdut.xcore.auxg)", "v(x)")
+
+# the drives of the network besides the coils: the source, the devices' injections,
+# and a current into the aux gate, which with the aux's own injection gives the port impedances
+DRIVES = ("source",) + DEVICES + ("auxg",)
+COILS = ("lg", "ls", "ld", "lo", "lt")
 
 # the M1 sweep shifts s1 with a current into it, 10 mA a volt of v(shift_s1)
 S1_SHIFT_SIEMENS = 1e-2
 
-# the aux sweep shifts its gate with a current into it, 1 uA a volt of v(shift_aux)
+# the aux sweep shifts its gate with a current into it, 1 uA a volt of v(shift_aux);
+# the same source drives the aux gate in the AC runs
 AUX_SHIFT_SIEMENS = 1e-6
 
 # the M2 sweep shifts y with a current into it, 1 mA a volt of v(shift_y)
@@ -536,6 +605,9 @@ DEGREE = 4
 M1_DEGREE = 5
 M1_LIMITS = (5, 3, 2)
 M2_DEGREE = 4
+
+# the network carried to the check code must give its IIP3 and gain within this of the one solved there
+NETWORK_CHECK_DB = 0.02
 
 
 def read_columns(path):
@@ -568,7 +640,10 @@ def _probe(columns, probe, path):
 
 @dataclass
 class CodeFit:
-    """The model's inputs at one code: local is the aux's exponential there, gate M1's (Rg, Cgg)."""
+    """The model's inputs at one code: local is the aux's exponential there, gate M1's (Rg, Cgg).
+
+    coils is empty where the fit drove no coil, and the noise figure is then not evaluated.
+    """
     code: int
     state: dict
     devices: dict
@@ -578,36 +653,88 @@ class CodeFit:
     gate: tuple
 
 
-def read_network(folder, code, drives):
-    """Transfers at one code from its AC tables: every probe at every frequency the model reads."""
+def read_sweep(path, sweep, names):
+    """One AC table: its frequencies, checked against the sweep point by point, and the named complex columns."""
+    columns = read_columns(path)
+    freq = np.real(_column(columns, "frequency", path))
+    if len(freq) != sweep.points:
+        raise ModelError(f"{path} has {len(freq)} points, not the sweep's {sweep.points}")
+    if not np.allclose(freq, sweep.frequencies(), rtol=0, atol=1.0):
+        raise ModelError(f"{path}: the frequencies are not the sweep's")
+    values = {}
+    for name in names:
+        value = _column(columns, name, path)
+        if not np.iscomplexobj(value):
+            raise ModelError(f"{path}: {name} is not complex")
+        if not np.all(np.isfinite(value)):
+            raise ModelError(f"{path}: {name} holds a NaN or an infinity")
+        values[name] = value
+    return freq, values
+
+
+def read_nodes(folder, code, drives):
+    """The node voltages for each drive at one code: {drive: (frequencies, {node: values})}."""
+    return {drive: read_sweep(Path(folder) / f"ac_{code}_{drive}.txt", sweep_of(drive), NODES) for drive in drives}
+
+
+def read_admittance(folder, code):
+    """The aux bank's admittance at one code on the grid, [[Ygg, Ygd], [Ydg, Ydd]] at each frequency.
+
+    A column is the currents into the gate and the drain for one volt on that terminal;
+    a source delivers minus its i() into its node.
+    """
+    grid = sweep_of("aux")
+    columns = []
+    for terminal in ("gate", "drain"):
+        _, values = read_sweep(Path(folder) / f"bank_{code}_{terminal}.txt", grid, ["i(vbank_gate)", "i(vbank_drain)"])
+        columns.append(np.stack([-values["i(vbank_gate)"], -values["i(vbank_drain)"]], axis=-1))
+    return np.stack(columns, axis=-1)
+
+
+def update_network(nodes, delta):
+    """The node voltages after the aux's admittance changes by delta, from those before it.
+
+    The aux draws delta times its port voltages out of the ports. With Z the response to
+    a unit current into each port, the ports settle at (1 + Z_pp delta)^-1 v0_p and every
+    node at v0 - Z (delta v_p), which is the compensation theorem for a two-port.
+    The aux's injection draws from x and the gate drive pushes into the gate through
+    AUX_SHIFT_SIEMENS, so they give the port columns of Z.
+    """
+    grid_freq, gate = nodes["auxg"]
+    _, drain = nodes["aux"]
+    rows = np.arange(len(grid_freq))
+    port_of = {name: (gate[name] / AUX_SHIFT_SIEMENS, -drain[name]) for name in NODES}
+    updated = {}
+    for drive, (freq, values) in nodes.items():
+        index = np.rint((freq - AC_OFFSET) / AC_STEP).astype(int)
+        if not np.all(np.isin(index, rows)) or not np.allclose(grid_freq[index], freq, rtol=0, atol=1.0):
+            raise ModelError(f"the {drive} drive's frequencies are not on the grid of the aux drives")
+        z = {name: np.stack([column[index] for column in port_of[name]], axis=-1) for name in NODES}
+        z_ports = np.stack([z[name] for name in AUX_PORTS], axis=-2)
+        change = delta[index]
+        before = np.stack([values[name] for name in AUX_PORTS], axis=-1)
+        ports = np.linalg.solve(np.eye(2) + z_ports @ change, before[..., None])[..., 0]
+        drawn = (change @ ports[..., None])[..., 0]
+        updated[drive] = (freq, {name: values[name] - np.sum(z[name] * drawn, axis=-1) for name in NODES})
+    return updated
+
+
+def network_of(nodes, code):
+    """The model's Network from node voltages: each probe at every frequency it reads."""
     needed = sorted({abs(frequency(index)) for index in FIRST + SECOND + [LOW, HIGH]})
     table = {}
-    for drive in drives:
-        paths = [Path(folder) / f"ac_{code}_{drive}.txt"]
-        if drive in DEVICES:
-            paths.append(Path(folder) / f"dc_{code}_{drive}.txt")
-        rows, values = [], {probe: [] for probe in PROBES}
-        for path in paths:
-            columns = read_columns(path)
-            rows.append(np.real(_column(columns, "frequency", path)))
-            for probe in PROBES:
-                value = _probe(columns, probe, path)
-                if not np.iscomplexobj(value):
-                    raise ModelError(f"{path}: {PROBES[probe][0]} is not complex")
-                values[probe].append(value)
-        freq = np.concatenate(rows)
-        for probe in PROBES:
-            table[drive, probe] = (freq, np.concatenate(values[probe]))
+    for drive, (freq, values) in nodes.items():
+        for probe, (plus, minus) in PROBES.items():
+            table[drive, probe] = (freq, values[plus] - values[minus] if minus else values[plus])
         for f in needed if drive in DEVICES else [F1]:
-            if f > 0 and not np.any(np.abs(freq - f) < 1e3):
-                raise ModelError(f"ac_{code}_{drive}.txt has no row at {f:g} Hz")
+            if not np.any(np.abs(freq - AC_OFFSET - f) < 1.0):
+                raise ModelError(f"the {drive} drive at code {code} has no point at {f:g} Hz")
 
     def transfer(drive, probe, f):
         if (drive, probe) not in table:
             raise ModelError(f"no transfer from {drive} to {probe} at code {code}")
         freq, value = table[drive, probe]
-        # DC is read from a run at 1 kHz, where every decoupling capacitor is open
-        rows = np.nonzero(freq < 1e6)[0] if f == 0 else np.nonzero(np.abs(freq - f) < 1e3)[0]
+        rows = np.nonzero(np.abs(freq - AC_OFFSET - f) < 1.0)[0]
         if len(rows) != 1:
             raise ModelError(f"no transfer from {drive} to {probe} at {f:g} Hz, code {code}")
         return value[rows[0]]
@@ -615,28 +742,46 @@ def read_network(folder, code, drives):
     return Network(transfer)
 
 
-def read_fit(folder, codes, coils, units, offsets, shifts):
+def read_state(folder, codes):
+    """The operating point at every code, from the deck's sweep of the code: {code: {column: value}}."""
+    path = Path(folder) / "state.txt"
+    columns = read_columns(path)
+    scale = next(iter(columns))
+    if len(columns[scale]) != len(codes) or not np.allclose(columns[scale], codes, rtol=0, atol=1e-9):
+        raise ModelError(f"{path}: its rows are codes {list(columns[scale])}, not {list(codes)}")
+    for name in OP_COLUMNS:
+        value = _column(columns, name, path)
+        if not np.all(np.isfinite(value)):
+            raise ModelError(f"{path}: {name} holds a NaN or an infinity")
+    return {code: {name: float(value[row]) for name, value in columns.items() if name != scale}
+            for row, code in enumerate(codes)}
+
+
+def contiguous(codes):
+    """The codes as a list, which the deck's sweep of the code needs ascending in steps of one."""
+    codes = [int(code) for code in codes]
+    if not codes:
+        raise ModelError("no codes")
+    if codes != list(range(codes[0], codes[0] + len(codes))):
+        raise ModelError(f"the codes {codes} are not ascending in steps of one")
+    return codes
+
+
+def read_fit(folder, codes, coils, units, offsets, shifts, noise=True):
     """The model's inputs at every code from the fit deck's tables in folder.
 
     coils are the inductances by instance, units the count of M1 instances, offsets
     the gate offsets at which one M1 unit's capacitance was read and shifts the count
-    of source shifts in M1's sweep.
+    of source shifts in M1's sweep. The network is solved at a few codes and carried to
+    every other code through the aux bank's change of admittance; at the check code it
+    was solved again, and the two must agree. Without noise the coils were not driven.
     """
     folder = Path(folder)
-    codes = list(codes)
-    if not codes:
-        raise ModelError("no codes")
-    states, gate, aux = {}, [], []
-    for code in codes:
-        path = folder / f"op_{code}.txt"
-        columns = read_columns(path)
-        scale = next(iter(columns))
-        state = {name: float(value[0]) for name, value in columns.items() if name != scale}
-        for name in OP_COLUMNS:
-            _column(state, name, path)
-        states[code] = state
-        gate.append(state["v(xdut.xcore.auxg)"])
-        aux.append(state[OP_CURRENTS["ld"]] - state[OP_CURRENTS["m1"]] - state[OP_CURRENTS["m2"]])
+    codes = contiguous(codes)
+    states = read_state(folder, codes)
+    gate = [states[code]["v(xdut.xcore.auxg)"] for code in codes]
+    aux = [states[code][OP_CURRENTS["ld"]] - states[code][OP_CURRENTS["m1"]] - states[code][OP_CURRENTS["m2"]]
+           for code in codes]
     _check_coils(states[codes[0]], coils)
 
     # M1 and M2 from their sweeps at one code
@@ -649,6 +794,18 @@ def read_fit(folder, codes, coils, units, offsets, shifts):
     gate_charge, gate_input = fit_gate_charge(folder, offsets, units)
     law, dibl = fit_aux_law(folder / f"aux_{middle}.txt", states[middle])
 
+    # the network where the deck solved it, and at every other code through the aux's admittance
+    driven = list(DRIVES) + (list(coils) if noise else [])
+    solved = {code: (read_nodes(folder, code, driven), read_admittance(folder, code)) for code in network_codes(codes)}
+    current = dict(zip(codes, aux))
+    networks = {}
+    for code in codes:
+        nearest = min(solved, key=lambda other: (abs(current[other] - current[code]), other))
+        nodes, admittance_there = solved[nearest]
+        if code != nearest:
+            nodes = update_network(nodes, read_admittance(folder, code) - admittance_there)
+        networks[code] = network_of(nodes, code)
+
     fits = []
     for position, code in enumerate(codes):
         local = fit_exponential(gate, aux, position)
@@ -657,9 +814,28 @@ def read_fit(folder, codes, coils, units, offsets, shifts):
                              f"the operating point {aux[position] * 1e6:.2f} uA")
         devices = {"m1": m1, "m2": m2, "aux": Curve(law, gate[position], drain="x", dibl=dibl),
                    "gate": gate_charge}
-        network = read_network(folder, code, ["source", *DEVICES, *coils])
-        fits.append(CodeFit(code, states[code], devices, network, coils, local, gate_input))
+        fits.append(CodeFit(code, states[code], devices, networks[code], coils if noise else {}, local, gate_input))
+
+    check = check_code(codes)
+    if check is not None:
+        direct = network_of(read_nodes(folder, check, ["source", *DEVICES]), check)
+        fit = fits[codes.index(check)]
+        errors = network_error_db(fit, direct)
+        if max(errors.values()) > NETWORK_CHECK_DB:
+            raise ModelError(f"at code {check} the carried network misses the one solved there by "
+                             + ", ".join(f"{value:.3f} dB of {name}" for name, value in errors.items()))
     return fits
+
+
+def network_error_db(fit, direct):
+    """How far the fit's network and a network solved directly at its code part in gain and in each sideband's IIP3."""
+    carried = two_tone(fit.network, fit.devices)
+    solved = two_tone(direct, fit.devices)
+    return {
+        "gain": abs(gain_db(fit.network) - gain_db(direct)),
+        "lower IIP3": abs(carried["iip3_low_dbm"] - solved["iip3_low_dbm"]),
+        "upper IIP3": abs(carried["iip3_high_dbm"] - solved["iip3_high_dbm"]),
+    }
 
 
 def fit_aux_law(path, state):
@@ -762,7 +938,7 @@ def _check_coils(state, coils):
 # every code
 
 def evaluate(fits, celsius, tone_dbm=TONE_DBM):
-    """Gain, NF and IIP3 at each code, the best code and the count of IIP3 maxima.
+    """Gain, NF (where the fit drove the coils) and IIP3 at each code, the best code and the count of IIP3 maxima.
 
     Each code also gets the IIP3 with the aux on its local exponential (the Bessel
     products), which holds deep in weak inversion and is kept for comparison.
@@ -779,7 +955,6 @@ def evaluate(fits, celsius, tone_dbm=TONE_DBM):
             "iip3_high_dbm": result["iip3_high_dbm"],
             "iip3_bessel_dbm": bessel["iip3_dbm"],
             "gain_db": gain_db(fit.network),
-            "nf_db": noise_figure_db(fit.network, fit.devices, fit.coils, celsius, local.n_ut, fit.gate),
             "aux_gate_v": fit.state["v(xdut.xcore.auxg)"],
             "aux_current_ua": aux.current * 1e6,
             "aux_n_ut_mv": local.n_ut * 1e3,
@@ -788,6 +963,9 @@ def evaluate(fits, celsius, tone_dbm=TONE_DBM):
             "c_low": result["im3_low"] / (result["tone1"] ** 2 * np.conj(result["tone2"])),
             "c_high": result["im3_high"] / (result["tone2"] ** 2 * np.conj(result["tone1"])),
         }
+        if fit.coils:
+            codes[fit.code]["nf_db"] = noise_figure_db(fit.network, fit.devices, fit.coils, celsius, local.n_ut,
+                                                       fit.gate)
     worse = {code: row["iip3_dbm"] for code, row in codes.items()}
     best = max(worse, key=worse.get)
     return {"codes": codes, "best_code": best, "iip3_maxima": count_maxima(worse)}

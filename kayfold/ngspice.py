@@ -27,7 +27,10 @@ def run(deck, folder, name="run"):
     folder.mkdir(parents=True, exist_ok=True)
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     if not environment.get("SPICE_USERINIT_DIR"):
-        shutil.copyfile(pdk_models().parent / ".spiceinit", folder / ".spiceinit")
+        # runs side by side in one folder each write it, so it is swapped in whole
+        partial = folder / f".spiceinit.{name}"
+        shutil.copyfile(pdk_models().parent / ".spiceinit", partial)
+        os.replace(partial, folder / ".spiceinit")
     path = folder / f"{name}.sp"
     path.write_text(deck)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,

@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -20,8 +21,16 @@ TONE_HZ = 5.2e9
 TONE_START = 4.0e-6
 GAIN_SETTLE = 5e-9
 GAIN_PERIODS = 52
+GAIN_END = TONE_START + GAIN_SETTLE + GAIN_PERIODS / TONE_HZ
 POWER_WINDOW = (3.85e-6, 3.95e-6)
-STOP = 4.02e-6
+
+# A run ends one output step after its last figure: the gain window's end, or for a run
+# that only needs the code, shortly after done. done rises 65 clock cycles after the
+# synchroniser, 3.2475 us after enable, and the code has then been parked for a cycle.
+OUTPUT_STEP = 20e-12
+STOP = GAIN_END + OUTPUT_STEP
+PARKED_READ = 20e-9
+PARKED_STOP = 3.80e-6
 SOURCE_OHM = 50.0
 
 CODE_NODES = ["code4", "code3", "code2", "code1", "code0"]
@@ -103,7 +112,7 @@ set num_threads=1
 * KLU gave the same figures as the default solver in 58% of the time on the extracted core
 option method=gear reltol=1e-4 klu
 save v(en) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(rfin) v(rf_source) v(rfout) i(vdd) v(vdd) i(l.xdut.xanalog.xld.l1) i(l.xdut.xanalog.xls.l1) i(l.xdut.xanalog.xlo.l1)
-tran 20p {stop} 0 1n
+tran {output_step} {stop} 0 1n
 set wr_vecnames
 set wr_singlescale
 wrdata whole.txt v(en) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(rf_source) v(rfout) i(vdd) v(vdd) i(l.xdut.xanalog.xld.l1) i(l.xdut.xanalog.xls.l1) i(l.xdut.xanalog.xlo.l1)
@@ -113,8 +122,11 @@ rusage
 """
 
 
-def calibrate(folder, header, netlist, vdd, tone_dbm=-40.0):
-    """Run Kayfold from enable through calibration into a tone, and return its figures."""
+def calibrate(folder, header, netlist, vdd, tone_dbm=-40.0, parked=False):
+    """Run Kayfold from enable through calibration into a tone, and return its figures.
+
+    With parked the run ends shortly after done, and gives the calibration time and the code only.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     build_logic(folder)
@@ -122,22 +134,47 @@ def calibrate(folder, header, netlist, vdd, tone_dbm=-40.0):
     deck += CALIBRATION.format(
         vdd=vdd, clock_period=1 / CLOCK_HZ, clock_high=0.5 / CLOCK_HZ - 200e-12,
         en_rise=EN_RISE, en_end=EN_RISE + 200e-12, tone=tone_volts(tone_dbm),
-        tone_hz=TONE_HZ, tone_start=TONE_START, source_ohm=SOURCE_OHM, stop=STOP,
+        tone_hz=TONE_HZ, tone_start=TONE_START, source_ohm=SOURCE_OHM,
+        stop=PARKED_STOP if parked else STOP, output_step=OUTPUT_STEP,
     )
     log = run(deck, folder, "whole")
     columns = transient.read_wrdata(folder / "whole.txt")
-    return figures(columns, vdd, log)
+    return parked_code(columns, vdd, log) if parked else figures(columns, vdd, log)
 
 
 def _column(columns, name):
     return transient.vector(columns, name, "whole.txt")
 
 
+def _analysis_time(log, result):
+    match = re.search(r"Total analysis time \(seconds\) = ([0-9.]+)", log)
+    if match:
+        result["analysis_s"] = float(match.group(1))
+    return result
+
+
+def _done(columns, vdd):
+    """The times at which en and done rose."""
+    time = _column(columns, "time")
+    en_rise = transient.crossing_time(time, _column(columns, "v(en)"), vdd / 2, "rise")
+    done_rise = transient.crossing_time(time, _column(columns, "v(done)"), vdd / 2, "rise", after=en_rise)
+    return en_rise, done_rise
+
+
+def parked_code(columns, vdd, log=""):
+    """Calibration time and the parked code, read PARKED_READ after done rose."""
+    en_rise, done_rise = _done(columns, vdd)
+    time = _column(columns, "time")
+    if done_rise + PARKED_READ > time[-1]:
+        raise BenchError(f"done rose at {done_rise * 1e6:.4f} us, too late to read the code before the run ends")
+    nodes = [_column(columns, f"v({name})") for name in CODE_NODES]
+    code = transient.read_code(time, nodes, done_rise + PARKED_READ, vdd)
+    return _analysis_time(log, {"cal_time_us": (done_rise - en_rise) * 1e6, "code": float(code)})
+
+
 def figures(columns, vdd, log=""):
     time = _column(columns, "time")
-    half = vdd / 2
-    en_rise = transient.crossing_time(time, _column(columns, "v(en)"), half, "rise")
-    done_rise = transient.crossing_time(time, _column(columns, "v(done)"), half, "rise", after=en_rise)
+    en_rise, done_rise = _done(columns, vdd)
     if done_rise > TONE_START:
         raise BenchError(f"done rose at {done_rise * 1e6:.3f} us, after the tone started")
     nodes = [_column(columns, f"v({name})") for name in CODE_NODES]
@@ -169,10 +206,7 @@ def figures(columns, vdd, log=""):
         "i2_ma": output * 1e3,
         "iaux_ua": (drain - source - output) * 1e6,
     }
-    match = re.search(r"Total analysis time \(seconds\) = ([0-9.]+)", log)
-    if match:
-        result["analysis_s"] = float(match.group(1))
-    return result
+    return _analysis_time(log, result)
 
 
 # supplies, enable and a code held by the bench, for kayfold_analog with its calibration idle
@@ -272,23 +306,30 @@ def twotone_figures(time, signal, pin_dbm, prefix=""):
     return {prefix + name: value for name, value in result.items()}
 
 
-def iip3_at(folder, header, netlist, vdd, code, levels=(-35.0, -30.0)):
-    """Two-tone figures at the code, the IM3 slope, and the depth against the aux's gate at 0 V.
+def iip3_at(folder, header, netlist, vdd, code, levels=(-35.0, -30.0), depth=True):
+    """Two-tone figures at the code, the IM3 slope where two levels are given, and the depth.
 
     depth_db is the worse sideband's OIP3 at the code over the worse sideband's OIP3
     with the aux's gate at 0 V, both at the upper level.
     """
-    records = []
-    for level in levels:
-        time, signal, ratio = twotone(folder, header, netlist, vdd, code, level,
-                                      name=f"twotone_{code}_{abs(level):g}")
-        records.append((time, signal, TWOTONE_F1, TWOTONE_F2, level))
-    result = twotone_figures(*records[-1][:2], levels[-1])
-    result["im3_slope"] = rf.im3_slope(records[0], records[-1])
-    result["i3_ratio"] = ratio
+    runs = [(level, f"twotone_{code}_{abs(level):g}", False) for level in levels]
+    if depth:
+        runs.append((levels[-1], f"twotone_aux_off_{abs(levels[-1]):g}", True))
 
-    time, signal, _ = twotone(folder, header, netlist, vdd, code, levels[-1],
-                              name=f"twotone_aux_off_{abs(levels[-1]):g}", aux_off=True)
+    # the runs at one code share nothing, so they go side by side, one ngspice each
+    with ThreadPoolExecutor(len(runs)) as pool:
+        done = list(pool.map(lambda run: twotone(folder, header, netlist, vdd, code, run[0], name=run[1],
+                                                 aux_off=run[2]), runs))
+
+    records = [(time, signal, TWOTONE_F1, TWOTONE_F2, level) for (time, signal, _), level in zip(done, levels)]
+    result = twotone_figures(*records[-1][:2], levels[-1])
+    if len(records) > 1:
+        result["im3_slope"] = rf.im3_slope(records[0], records[-1])
+    result["i3_ratio"] = done[len(levels) - 1][2]
+    if not depth:
+        return result
+
+    time, signal, _ = done[-1]
     result |= twotone_figures(time, signal, levels[-1], prefix="aux_off_")
     result["depth_db"] = result["oip3_dbm"] - result["aux_off_oip3_dbm"]
     return result

@@ -326,8 +326,24 @@ def test_fit_refuses_bad_sweeps():
 
 
 def test_missing_fit_tables_raise(tmp_path):
-    with pytest.raises(model.ModelError, match="op_0.txt"):
+    with pytest.raises(model.ModelError, match="state.txt"):
         model.read_fit(tmp_path, range(3), COILS, 10, OFFSETS, 5)
+
+
+def test_state_rows_must_be_the_codes(tmp_path):
+    shutil.copyfile(CASES / "model_op.txt", tmp_path / "state.txt")
+    assert model.read_state(tmp_path, [0])[0]["v(x)"] == pytest.approx(1.17971759)
+    with pytest.raises(model.ModelError, match="rows are codes"):
+        model.read_state(tmp_path, [0, 1])
+    with pytest.raises(model.ModelError, match="rows are codes"):
+        model.read_state(tmp_path, [1])
+
+
+def test_codes_must_run_in_steps_of_one():
+    assert model.contiguous(range(3, 6)) == [3, 4, 5]
+    for codes in ([], [0, 2], [3, 2]):
+        with pytest.raises(model.ModelError):
+            model.contiguous(codes)
 
 
 @pytest.mark.parametrize("case, message", [
@@ -336,13 +352,13 @@ def test_missing_fit_tables_raise(tmp_path):
     ("model_op_no_gate.txt", "no column v\\(xdut.xcore.auxg\\)"),
 ])
 def test_garbled_operating_point_raises(tmp_path, case, message):
-    shutil.copyfile(CASES / case, tmp_path / "op_0.txt")
+    shutil.copyfile(CASES / case, tmp_path / "state.txt")
     with pytest.raises(model.ModelError, match=message):
         model.read_fit(tmp_path, [0], COILS, 10, OFFSETS, 5)
 
 
 def test_coil_law_is_checked(tmp_path):
-    shutil.copyfile(CASES / "model_op.txt", tmp_path / "op_0.txt")
+    shutil.copyfile(CASES / "model_op.txt", tmp_path / "state.txt")
     wrong = dict(COILS, ld=2 * COILS["ld"])
     with pytest.raises(model.ModelError, match="coil ld"):
         model.read_fit(tmp_path, [0], wrong, 10, OFFSETS, 5)
@@ -373,9 +389,10 @@ def test_probe_copies_keep_every_instance_and_add_no_device():
     analog_text = (ROOT / "circuits" / "kayfold_analog.spice").read_text()
     core_text = (ROOT / "circuits" / "lna_core.spice").read_text()
     analog, probes, coils = module.probe_copy(analog_text)
-    core, units, unit = module.probe_core(core_text)
-    assert set(coils) == {"lg", "ls", "ld", "lo", "lt"} and probes[:4] == ["m1", "m2", "aux", "gate"]
+    core, units, unit, bank = module.probe_core(core_text)
+    assert set(coils) == set(model.COILS) and probes[:4] == ["m1", "m2", "aux", "gate"]
     assert units == sum(1 for line in core_text.splitlines() if line.startswith("XM1_"))
+    assert len(bank) == sum(1 for line in core_text.splitlines() if line.startswith("XA"))
     assert unit.startswith("sg13_lv_nmos") and "rfmode=1" in unit
     for original, copy in ((analog_text, analog), (core_text, core)):
         names = [line.split()[0] for line in original.splitlines() if line[:1] and line[:1] in "xX"]
@@ -387,9 +404,14 @@ def test_probe_copies_keep_every_instance_and_add_no_device():
 def test_probe_core_finds_extracted_fingers_by_their_nets():
     module = bench()
     text = (ROOT / "tests" / "cases" / "model_extracted_core.spice").read_text()
-    core, units, unit = module.probe_core(text)
+    core, units, unit, bank = module.probe_core(text)
     assert units == 3
     assert unit.split()[0] == "sg13_lv_nmos" and "w=5u" in unit.split()
+    # either way round, an aux finger lands with its drain on bank_drain and its gate on bank_gate
+    nets = sorted(tuple(line.split()[1:5]) for line in bank)
+    assert nets and all(set(words) == {"bank_drain", "bank_gate", "0"} and words[1] == "bank_gate" and words[3] == "0"
+                        for words in nets)
+    assert all(line.split()[5] == "sg13_lv_nmos" for line in bank)
     assert "Gprobe_gate gate s1 probe_gate 0 1" in core
     assert "Gshift_aux vss auxg shift_aux" in core
     with pytest.raises(module.FitDeckError, match="gate nets"):

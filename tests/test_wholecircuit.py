@@ -53,11 +53,12 @@ def test_done_after_the_tone_fails():
         wholecircuit.figures(record(done_at=4.01e-6), VDD)
 
 
-def test_done_that_never_rises_fails():
-    columns = record()
+@pytest.mark.parametrize("read, make", [("figures", "record"), ("parked_code", "parked_record")])
+def test_done_that_never_rises_fails(read, make):
+    columns = globals()[make]()
     columns["done"] = np.zeros_like(columns["time"])
     with pytest.raises(transient.WaveformError):
-        wholecircuit.figures(columns, VDD)
+        getattr(wholecircuit, read)(columns, VDD)
 
 
 def test_missing_vector_fails():
@@ -84,3 +85,33 @@ def test_aux_off_copy_needs_the_core_line(tmp_path, monkeypatch):
     monkeypatch.setattr(wholecircuit, "AUX_CORE_LINE", "Xcore with other ports")
     with pytest.raises(wholecircuit.BenchError):
         wholecircuit.aux_gate_grounded(tmp_path)
+
+
+def parked_record(code=21, en_at=0.5e-6, done_at=3.75e-6, later=None):
+    """A calibration run that ends at PARKED_STOP, the code settling to its final value when done rises."""
+    time = np.linspace(0, wholecircuit.PARKED_STOP, 38001)
+    step = lambda at: np.where(time >= at, VDD, 0.0)  # noqa: E731
+    columns = {"time": time, "en": step(en_at), "done": step(done_at)}
+    for bit, name in zip(range(4, -1, -1), wholecircuit.CODE_NODES):
+        final = VDD if code >> bit & 1 else 0.0
+        earlier = VDD if (later if later is not None else code) >> bit & 1 else 0.0
+        columns[name] = np.where(time >= done_at, final, earlier)
+    return columns
+
+
+def test_parked_code_is_read_after_done():
+    result = wholecircuit.parked_code(parked_record(code=0b10110, later=0b01001), VDD)
+    assert result["code"] == 0b10110
+    assert result["cal_time_us"] == pytest.approx(3.25, abs=1e-3)
+    assert wholecircuit.parked_code(parked_record(code=0b00011), VDD)["code"] == 3
+
+
+def test_parked_code_too_close_to_the_end_fails():
+    with pytest.raises(wholecircuit.BenchError, match="too late"):
+        wholecircuit.parked_code(parked_record(done_at=wholecircuit.PARKED_STOP - 5e-9), VDD)
+
+
+def test_runs_end_after_their_last_figure():
+    assert wholecircuit.STOP > wholecircuit.GAIN_END == pytest.approx(4.015e-6)
+    assert wholecircuit.STOP - wholecircuit.GAIN_END <= wholecircuit.OUTPUT_STEP
+    assert wholecircuit.EN_RISE + 3.2475e-6 + wholecircuit.PARKED_READ < wholecircuit.PARKED_STOP < wholecircuit.TONE_START

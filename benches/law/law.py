@@ -42,7 +42,7 @@ def main():
         raise BenchError("not run by signoff: SIGNOFF_TEMP unset")
     celsius = float(os.environ["SIGNOFF_TEMP"])
 
-    fit = run_fit(folder / "fit", header, netlist, vdd)
+    fit = run_fit(folder / "fit", header, netlist, vdd, noise=False)
     figures = model.evaluate(fit, celsius)
     codes = figures["codes"]
     worse = {code: row["iip3_dbm"] for code, row in codes.items()}

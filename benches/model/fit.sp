@@ -1,4 +1,4 @@
-Kayfold model fit: operating point, device sweeps and network transfers at every code
+Kayfold model fit: operating point at every code, device sweeps, and the network at two codes
 .include {header}
 .include {netlist}
 
@@ -15,12 +15,9 @@ Iref iref 0 50u
 Ven en_source 0 {vdd}
 Ren en_source en 1k
 
-* code bits follow vdd with a gain of 0 or 1, set for each code below
-Ed4 d4_source 0 vdd 0 0
-Ed3 d3_source 0 vdd 0 0
-Ed2 d2_source 0 vdd 0 0
-Ed1 d1_source 0 vdd 0 0
-Ed0 d0_source 0 vdd 0 0
+* code bits from the level of vcode, so that one dc sweep steps through the codes
+Vcode code 0 dc 0
+{bits}
 Rd4 d4_source d4 1k
 Rd3 d3_source d3 1k
 Rd2 d2_source d2 1k
@@ -46,16 +43,9 @@ Vshift_aux shift_aux 0 dc 0
 
 Xdut rfin rfout iref en d4 d3 d2 d1 d0 cmp_clk rep_en cmp vdd_rf 0 vdd 0 {probe_ports} kayfold_analog
 
-* one M1 unit at M1's operating point, for its gate charge
-* It comes after Xdut so that every mismatch draw of kayfold_analog stays as in the other decks.
-Eunit_gate unit_bias 0 m1_gate s1 1
-Vunit_offset unit_gate unit_bias dc 0 ac 0
-Eunit_drain unit_drain 0 x s1 1
-Xunit unit_drain unit_gate 0 0 {unit}
-
 .control
 set num_threads=1
-* KLU, because every AC run starts from an operating point that the extracted core reaches
+* KLU, because every analysis starts from an operating point that the extracted core reaches
 * only by gmin stepping, three times faster than with the default solver
 option method=gear reltol={reltol} klu
 set wr_singlescale
