@@ -49,6 +49,13 @@ UNIT_OFFSETS = [0.01 * step for step in range(-4, 5)]
 # the AC source behind each drive of the network; the aux gate is driven through its shift
 SOURCES = {"source": "vsource", "auxg": "vshift_aux"}
 
+# The network's analyses start from the top code's operating point as a nodeset, which
+# takes about a third of the time of gmin stepping. KLU can put a nodeset only on a node
+# with a diagonal entry, which a net held by a source alone (vdd_rf) lacks, so the nodeset
+# covers the nets inside the circuit and these of its ports.
+NODESET_NETS = {"rfin", "rfout", "iref", "en", "d4", "d3", "d2", "d1", "d0", "cmp_clk", "rep_en", "cmp",
+                "m1_gate", "s1", "x"}
+
 
 class FitDeckError(RuntimeError):
     pass
@@ -181,8 +188,12 @@ def network_steps(code, drives):
     return steps
 
 
-def fit_deck(header, netlist, vdd, codes=CODES, noise=True):
-    """The fit deck's text and what the reader and the device deck need to know of the circuit."""
+def fit_decks(header, netlist, vdd, codes=CODES, noise=True):
+    """The fit's two decks and what the reader and the device deck need to know of the circuit.
+
+    The first solves the operating point at every code, sweeps the devices and writes the
+    top code's node voltages; the second solves the network from those as a nodeset.
+    """
     try:
         codes = model.contiguous(codes)
     except model.ModelError as error:
@@ -191,23 +202,43 @@ def fit_deck(header, netlist, vdd, codes=CODES, noise=True):
     analog, probes, coils = probe_copy(ANALOG.read_text())
     if set(coils) != set(model.COILS):
         raise FitDeckError(f"kayfold_analog's coils are {sorted(coils)}, not {sorted(model.COILS)}")
-    check = model.check_code(codes)
 
-    steps = ["* operating point at every code, each from the one before",
-             *analysis(f"dc vcode {codes[0]} {codes[-1]} 1", "state.txt", STATE)]
-    steps += sweep_steps(model.sweep_code(codes), vdd)
+    sweeps = ["* operating point at every code, each from the one before",
+              *analysis(f"dc vcode {codes[0]} {codes[-1]} 1", "state.txt", STATE)[:2], "wrnodev nodes.txt",
+              "destroy all"]
+    sweeps += sweep_steps(model.sweep_code(codes), vdd)
+    network = []
     for code in model.network_codes(codes):
-        steps += network_steps(code, list(model.DRIVES) + (list(coils) if noise else []))
-    if check is not None:
-        steps += network_steps(check, ["source", *model.DEVICES])
-    deck = TEMPLATE.read_text().format(
-        header=header, netlist=netlist, core=core, analog=analog, vdd=vdd, source_ohm=SOURCE_OHM,
-        bits=bit_sources(), drives="\n".join(f"Vprobe_{name} probe_{name} 0 dc 0 ac 0" for name in probes),
-        probe_ports=" ".join([f"probe_{name}" for name in probes] + EXPOSED),
-        reltol=RELTOL, steps="\n".join(steps),
-    )
+        network += network_steps(code, list(model.DRIVES) + (list(coils) if noise else []))
+    if model.check_code(codes) is not None:
+        network += network_steps(model.check_code(codes), ["source", *model.DEVICES])
+
+    common = dict(header=header, netlist=netlist, core=core, analog=analog, vdd=vdd, source_ohm=SOURCE_OHM,
+                  bits=bit_sources(), drives="\n".join(f"Vprobe_{name} probe_{name} 0 dc 0 ac 0" for name in probes),
+                  probe_ports=" ".join([f"probe_{name}" for name in probes] + EXPOSED), reltol=RELTOL)
+    decks = [TEMPLATE.read_text().format(part="operating points and device sweeps", nodesets="",
+                                         steps="\n".join(sweeps), **common),
+             TEMPLATE.read_text().format(part="the network at a few codes", nodesets=".include nodesets.spice",
+                                         steps="\n".join(network), **common)]
     circuit = {"coils": coils, "units": units, "offsets": UNIT_OFFSETS, "shifts": len(M1_SHIFTS), "noise": noise}
-    return deck, circuit, {"unit": unit, "bank": bank}
+    return decks, circuit, {"unit": unit, "bank": bank}
+
+
+def nodesets(text):
+    """.nodeset lines from wrnodev's .ic lines, for the nets inside the circuit and NODESET_NETS."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("*") or not line.strip():
+            continue
+        match = re.fullmatch(r"\.ic v\((\S+)\) = ([-+]?\d+\.?\d*(?:e[-+]?\d+)?)", line.strip(), re.I)
+        if not match:
+            raise FitDeckError(f"wrnodev wrote {line.strip()!r}, not '.ic v(net) = volts'")
+        net, volts = match.groups()
+        if net.startswith("xdut.") or net in NODESET_NETS:
+            lines.append(f".nodeset v({net}) = {float(volts):.9g}")
+    if not any(line.startswith(".nodeset v(xdut.") for line in lines):
+        raise FitDeckError("wrnodev wrote no net of the circuit")
+    return "\n".join(lines) + "\n"
 
 
 def device_deck(header, devices, states, codes):
@@ -244,12 +275,18 @@ def device_deck(header, devices, states, codes):
 
 
 def run_fit(folder, header, netlist, vdd, codes=CODES, noise=True):
-    """Run the fit deck and then the device deck in folder, and return the model's inputs read back from them.
+    """Run the fit's two decks and then the device deck in folder, and return the model's inputs read back from them.
 
     Without noise the coils are not driven, and the fits carry no noise figure.
     """
-    deck, circuit, devices = fit_deck(header, netlist, vdd, codes, noise)
-    run(deck, folder, "fit")
+    (sweeps, network), circuit, devices = fit_decks(header, netlist, vdd, codes, noise)
+    folder = Path(folder)
+    run(sweeps, folder, "fit")
+    nodes = folder / "nodes.txt"
+    if not nodes.is_file():
+        raise FitDeckError(f"the fit deck wrote no {nodes}")
+    (folder / "nodesets.spice").write_text(nodesets(nodes.read_text()))
+    run(network, folder, "network")
     codes = model.contiguous(codes)
     run(device_deck(header, devices, model.read_state(folder, codes), codes), folder, "devices")
     return model.read_fit(folder, codes, **circuit)
@@ -283,6 +320,7 @@ def main():
         "model_bessel_iip3_dbm": parked["iip3_bessel_dbm"],
         "transistor_iip3_low_dbm": transistor["iip3_low_dbm"],
         "transistor_iip3_high_dbm": transistor["iip3_high_dbm"],
+        "network_check_db": figures["network_check_db"],
     }
     for name, value in result.items():
         if not math.isfinite(value):

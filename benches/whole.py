@@ -38,6 +38,7 @@ def main():
     result["model_iip3_maxima"] = figures["iip3_maxima"]
     result["model_iip3_parked_dbm"] = figures["codes"][code]["iip3_dbm"]
     result["model_iip3_best_dbm"] = figures["codes"][figures["best_code"]]["iip3_dbm"]
+    result["model_network_check_db"] = figures["network_check_db"]
 
     for name, value in result.items():
         if not math.isfinite(value):

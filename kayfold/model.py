@@ -643,6 +643,8 @@ class CodeFit:
     """The model's inputs at one code: local is the aux's exponential there, gate M1's (Rg, Cgg).
 
     coils is empty where the fit drove no coil, and the noise figure is then not evaluated.
+    check_db is, at the check code, how far the carried network's figures lie from those
+    of the one solved there.
     """
     code: int
     state: dict
@@ -651,6 +653,7 @@ class CodeFit:
     coils: dict
     local: Exponential
     gate: tuple
+    check_db: float = None
 
 
 def read_sweep(path, sweep, names):
@@ -821,7 +824,8 @@ def read_fit(folder, codes, coils, units, offsets, shifts, noise=True):
         direct = network_of(read_nodes(folder, check, ["source", *DEVICES]), check)
         fit = fits[codes.index(check)]
         errors = network_error_db(fit, direct)
-        if max(errors.values()) > NETWORK_CHECK_DB:
+        fit.check_db = max(errors.values())
+        if fit.check_db > NETWORK_CHECK_DB:
             raise ModelError(f"at code {check} the carried network misses the one solved there by "
                              + ", ".join(f"{value:.3f} dB of {name}" for name, value in errors.items()))
     return fits
@@ -968,4 +972,6 @@ def evaluate(fits, celsius, tone_dbm=TONE_DBM):
                                                        fit.gate)
     worse = {code: row["iip3_dbm"] for code, row in codes.items()}
     best = max(worse, key=worse.get)
-    return {"codes": codes, "best_code": best, "iip3_maxima": count_maxima(worse)}
+    checks = [fit.check_db for fit in fits if fit.check_db is not None]
+    return {"codes": codes, "best_code": best, "iip3_maxima": count_maxima(worse),
+            "network_check_db": max(checks) if checks else None}

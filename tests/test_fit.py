@@ -203,20 +203,33 @@ def test_network_is_solved_at_three_codes_and_checked_at_a_fourth():
     assert model.network_codes([0]) == [0] and model.check_code([0]) is None
 
 
-def test_fit_deck_solves_the_network_at_four_codes_only():
+def test_fit_decks_sweep_once_and_solve_the_network_at_four_codes_only():
     module = bench()
-    deck, circuit, devices = module.fit_deck("header.spice", ROOT / "tests" / "cases" / "model_extracted_core.spice",
-                                             1.2, noise=False)
-    assert "dc vcode 0 31 1" in deck
-    assert sorted({line.split("_")[1] for line in deck.splitlines() if line.startswith("wrdata ac_")}) == [
+    netlist = ROOT / "tests" / "cases" / "model_extracted_core.spice"
+    (sweeps, network), circuit, devices = module.fit_decks("header.spice", netlist, 1.2, noise=False)
+    assert "dc vcode 0 31 1" in sweeps and "wrnodev nodes.txt" in sweeps and "ac lin" not in sweeps
+    assert ".include nodesets.spice" in network and ".include nodesets.spice" not in sweeps
+    assert not any(line.startswith("dc ") for line in network.splitlines())
+    assert sorted({line.split("_")[1] for line in network.splitlines() if line.startswith("wrdata ac_")}) == [
         "16", "24", "28", "31"]
-    assert deck.count("ac lin 107 1000 10600001000") == 3 * 5 + 4
-    assert not any(f"ac_16_{coil}.txt" in deck for coil in model.COILS) and not circuit["noise"]
-    assert "Xunit" not in deck and len(devices["bank"]) == 2
-    noisy, _, _ = module.fit_deck("header.spice", ROOT / "tests" / "cases" / "model_extracted_core.spice", 1.2)
+    assert network.count("ac lin 107 1000 10600001000") == 3 * 5 + 4
+    assert not any(f"ac_16_{coil}.txt" in network for coil in model.COILS) and not circuit["noise"]
+    assert "Xunit" not in sweeps + network and len(devices["bank"]) == 2
+    (_, noisy), _, _ = module.fit_decks("header.spice", netlist, 1.2)
     assert all(f"wrdata ac_16_{coil}.txt" in noisy for coil in model.COILS)
     with pytest.raises(module.FitDeckError, match="steps of one"):
-        module.fit_deck("header.spice", ROOT / "tests" / "cases" / "model_extracted_core.spice", 1.2, codes=[0, 2])
+        module.fit_decks("header.spice", netlist, 1.2, codes=[0, 2])
+
+
+def test_nodesets_keep_the_circuit_and_leave_the_held_nets():
+    module = bench()
+    text = ("* Intermediate Transient Solution\n.ic v(vdd) = 1.2\n.ic v(vdd_rf) = 1.2\n.ic v(x) = 1.18153767\n"
+            ".ic v(probe_m1) = 0\n.ic v(xdut.xcore.auxg) = 0.319715\n.ic v(code) = 31\n")
+    assert module.nodesets(text).splitlines() == [".nodeset v(x) = 1.18153767", ".nodeset v(xdut.xcore.auxg) = 0.319715"]
+    with pytest.raises(module.FitDeckError, match="not '.ic"):
+        module.nodesets(text + ".ic v(xdut.y) = garbled\n")
+    with pytest.raises(module.FitDeckError, match="no net of the circuit"):
+        module.nodesets(".ic v(x) = 1.1\n")
 
 
 def test_device_deck_biases_the_bank_at_every_code():

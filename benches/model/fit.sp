@@ -1,4 +1,4 @@
-Kayfold model fit: operating point at every code, device sweeps, and the network at two codes
+Kayfold model fit: {part}
 .include {header}
 .include {netlist}
 
@@ -42,6 +42,7 @@ Vshift_s1 shift_s1 0 dc 0
 Vshift_aux shift_aux 0 dc 0
 
 Xdut rfin rfout iref en d4 d3 d2 d1 d0 cmp_clk rep_en cmp vdd_rf 0 vdd 0 {probe_ports} kayfold_analog
+{nodesets}
 
 .control
 set num_threads=1

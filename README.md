@@ -102,7 +102,7 @@ Two commands do all the set-up and work on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make` | builds the sizing tables and the SAR, then runs the whole-circuit bench at tt and prints its figures |
-| `make test` | what CI runs: tables, SAR build, the GDS, the pytest tests, the pending list, `signoff run` on signoff/lna_core.toml and signoff/aux_replica.toml, then on signoff/kayfold.toml |
+| `make test` | what CI runs: tables, SAR build, the GDS, the pytest tests, the pending list, then `make signoff`: `signoff run` on signoff/kayfold.toml, with the runs on signoff/lna_core.toml and signoff/aux_replica.toml beside it, whose logs follow its own |
 | `make gds` | the two layouts, from layout/lna_core.py and layout/aux_replica.py |
 | `make png` | the layout pictures in doc/ |
 | `make search` | a plain Icarus run of the SAR against a modelled threshold, for a few thresholds |
