@@ -207,13 +207,13 @@ def fit_decks(header, netlist, vdd, codes=CODES, noise=True):
               *analysis(f"dc vcode {codes[0]} {codes[-1]} 1", "state.txt", STATE)[:2], "wrnodev nodes.txt",
               "destroy all"]
     sweeps += sweep_steps(model.sweep_code(codes), vdd)
-    network = []
+    network = unit_steps(model.sweep_code(codes))
     for code in model.network_codes(codes):
         network += network_steps(code, list(model.DRIVES) + (list(coils) if noise else []))
     if model.check_code(codes) is not None:
         network += network_steps(model.check_code(codes), ["source", *model.DEVICES])
 
-    common = dict(header=header, netlist=netlist, core=core, analog=analog, vdd=vdd, source_ohm=SOURCE_OHM,
+    common = dict(header=header, netlist=netlist, core=core, analog=analog, vdd=vdd, source_ohm=SOURCE_OHM, unit=unit,
                   bits=bit_sources(), drives="\n".join(f"Vprobe_{name} probe_{name} 0 dc 0 ac 0" for name in probes),
                   probe_ports=" ".join([f"probe_{name}" for name in probes] + EXPOSED), reltol=RELTOL)
     decks = [TEMPLATE.read_text().format(part="operating points and device sweeps", nodesets="",
@@ -221,7 +221,7 @@ def fit_decks(header, netlist, vdd, codes=CODES, noise=True):
              TEMPLATE.read_text().format(part="the network at a few codes", nodesets=".include nodesets.spice",
                                          steps="\n".join(network), **common)]
     circuit = {"coils": coils, "units": units, "offsets": UNIT_OFFSETS, "shifts": len(M1_SHIFTS), "noise": noise}
-    return decks, circuit, {"unit": unit, "bank": bank}
+    return decks, circuit, bank
 
 
 def nodesets(text):
@@ -241,15 +241,22 @@ def nodesets(text):
     return "\n".join(lines) + "\n"
 
 
-def device_deck(header, devices, states, codes):
-    """The aux bank at every code's gate and drain levels, and one M1 unit at the sweep code's, as their own circuit.
+def unit_steps(code):
+    """M1's gate capacitance against vgs, on one unit at M1's operating point at one code."""
+    steps = [f"* M1 unit at code {code}", f"alter vcode dc = {code}", "alter vunit_offset acmag = 1"]
+    for index, offset in enumerate(UNIT_OFFSETS):
+        steps.append(f"alter vunit_offset dc = {offset:g}")
+        steps += analysis(f"ac lin 1 {model.F1:g} {model.F1:g}", f"unit_{index}.txt", ["i(vunit_offset)"])
+    return steps + ["alter vunit_offset dc = 0", "alter vunit_offset acmag = 0"]
 
-    Both see only ideal sources, so each analysis solves a few dozen devices instead of the
-    whole circuit. At a mismatch seed they draw their own mismatch, not that of the devices
-    in the circuit; the network takes only the bank's change of admittance between codes.
+
+def device_deck(header, bank, states, codes):
+    """The aux bank at every code's gate and drain levels, as a circuit of its own.
+
+    It sees only ideal sources, so each analysis solves 48 devices instead of the whole
+    circuit. At a mismatch seed the copy draws its own mismatch, not that of the bank in
+    the circuit; the network takes only its change of admittance between codes.
     """
-    middle = model.sweep_code(codes)
-    grid = model.sweep_of("aux").command()
     steps = []
     for code in codes:
         state = states[code]
@@ -258,20 +265,11 @@ def device_deck(header, devices, states, codes):
                   f"alter vbank_drain dc = {state['v(x)']:.9g}"]
         for terminal in ("gate", "drain"):
             steps.append(f"alter vbank_{terminal} acmag = 1")
-            steps += analysis(grid, f"bank_{code}_{terminal}.txt", ["i(vbank_gate)", "i(vbank_drain)"])
+            steps += analysis(model.sweep_of("aux").command(), f"bank_{code}_{terminal}.txt",
+                              ["i(vbank_gate)", "i(vbank_drain)"])
             steps.append(f"alter vbank_{terminal} acmag = 0")
-
-    # M1's gate capacitance against vgs, on one unit at M1's operating point
-    steps += ["* M1 unit", "alter vunit_offset acmag = 1"]
-    for index, offset in enumerate(UNIT_OFFSETS):
-        steps.append(f"alter vunit_offset dc = {offset:g}")
-        steps += analysis(f"ac lin 1 {model.F1:g} {model.F1:g}", f"unit_{index}.txt", ["i(vunit_offset)"])
-    state = states[middle]
-    return DEVICES_TEMPLATE.read_text().format(
-        header=header, bank="\n".join(devices["bank"]), unit=devices["unit"],
-        unit_gate=f"{state['v(m1_gate)'] - state['v(s1)']:.9g}", unit_drain=f"{state['v(x)'] - state['v(s1)']:.9g}",
-        reltol=RELTOL, steps="\n".join(steps),
-    )
+    return DEVICES_TEMPLATE.read_text().format(header=header, bank="\n".join(bank), reltol=RELTOL,
+                                               steps="\n".join(steps))
 
 
 def run_fit(folder, header, netlist, vdd, codes=CODES, noise=True):
@@ -279,7 +277,7 @@ def run_fit(folder, header, netlist, vdd, codes=CODES, noise=True):
 
     Without noise the coils are not driven, and the fits carry no noise figure.
     """
-    (sweeps, network), circuit, devices = fit_decks(header, netlist, vdd, codes, noise)
+    (sweeps, network), circuit, bank = fit_decks(header, netlist, vdd, codes, noise)
     folder = Path(folder)
     run(sweeps, folder, "fit")
     nodes = folder / "nodes.txt"
@@ -288,7 +286,7 @@ def run_fit(folder, header, netlist, vdd, codes=CODES, noise=True):
     (folder / "nodesets.spice").write_text(nodesets(nodes.read_text()))
     run(network, folder, "network")
     codes = model.contiguous(codes)
-    run(device_deck(header, devices, model.read_state(folder, codes), codes), folder, "devices")
+    run(device_deck(header, bank, model.read_state(folder, codes), codes), folder, "devices")
     return model.read_fit(folder, codes, **circuit)
 
 

@@ -355,20 +355,22 @@ drive at a time, give the transfer H(drive, probe, f) to every controlling
 voltage and to rfout at f1, f2, 2f1-f2, 2f2-f1, 2f1, 2f2, f1+f2, f2-f1 and
 near DC.
 
-Between codes only the aux bank's bias moves, so the deck solves the network
-at three codes only (16, 24 and 31) and carries it to the others through the
-bank's change of admittance. The bank is a two-port between its gate and x,
-and a deck of its own (benches/model/devices.sp, the bank's extracted fingers
-between two ideal sources) gives its admittance Y at every code's gate and
-drain levels. With Z the responses to a unit current into the gate and into
-x, which the drive of the aux gate and the aux's own injection give, the
-ports of the changed network settle at (1 + Z_pp dY)^-1 v0_p and every node
-at v0 - Z dY v_p. A code is carried from the solved code whose aux current is
-nearest, because the aux's current through Ld's resistance also moves x and
-M2's current slightly (0.15 mV and 0.13% between codes 16 and 31 at tt), which
-the two-port leaves out. At code 28 the network is solved once more, and the
-model's gain and each sideband's IIP3 there must agree with the carried
-network's within 0.02 dB, or the fit fails.
+Between codes it is mostly the aux bank's bias that moves, so the deck solves
+the network at three codes only (0, 16 and 31) and carries it to the others
+through the bank's change of admittance. The bank is a two-port between its
+gate and x, and a deck of its own (benches/model/devices.sp, the bank's
+extracted fingers between two ideal sources) gives its admittance Y at every
+code's gate and drain levels. With Z the responses to a unit current into the
+gate and into x, which the drive of the aux gate and the aux's own injection
+give, the ports of the changed network settle at (1 + Z_pp dY)^-1 v0_p and
+every node at v0 - Z dY v_p. The aux current also flows in Ld's resistance,
+which moves x and M2's current slightly (0.15 mV and 0.13% between codes 16
+and 31 at tt), and the two-port leaves that out. Its effect is nearly linear
+in the aux current, so each code is carried from the solved codes on either
+side and the two are weighted by the aux current, which cancels it to first
+order. At code 24 the network is solved once more, and the model's gain and
+each sideband's IIP3 there must agree with the carried network's within
+0.02 dB, or the fit fails.
 
 ngspice takes no list of frequencies for an AC run and solves the operating
 point again for each one, on the extracted core by gmin stepping. Each drive
@@ -445,6 +447,56 @@ tried. M1 and M2 are swept at the middle code only, since their currents
 move by under 0.5% over the codes. The laws are applied quasi-statically, since an M1 unit
 driven by ideal tones at 5.2 GHz gave its DC polynomial's IM3 within 1.2
 degrees and 0.5%.
+
+The fit's cost
+--------------
+
+The fit used to solve the whole circuit's operating point once for every
+code and again for every AC run: 489 analyses at tt, each of which reaches
+the extracted core's operating point only by gmin stepping, and 34,000 AC
+points of which the model read a few hundred. It now makes one DC sweep of
+the code and the seven device sweeps in one deck, and 32 AC runs without the
+coils (the whole bench) or 47 with them (the model bench) in a second one,
+each from a nodeset, plus 64 small runs of the bank. The second deck's
+analyses start from the top code's node voltages, which the first writes with
+wrnodev. A nodeset halves an operating point (0.2 to 0.34 s against 0.42 to
+0.7 s at tt), but KLU can set one only on a node that has a diagonal entry,
+and vdd_rf, held by its source and an inductor, has none, so the nodeset
+leaves out the nets that the bench's sources hold.
+
+The CPU time of the fit at tt on the extracted core, each run alone on one
+thread with two to five other runs on the 8 cores, 2026-12-25:
+
+======================================================== ============
+Fit                                                      CPU time
+======================================================== ============
+Before, the fit deck of 038e119 (``time ngspice -b``)    480 s
+After, without the coils, as the whole bench runs it      48 s
+After, with the coils, as the model bench runs it         FITNOISE
+======================================================== ============
+
+Of the 48 s the first deck takes 25 (its device sweeps are as before), the
+second 18 and the bank's deck 5. The whole bench runs its fit beside its
+calibration transient, so the fit no longer adds to its wall time.
+
+Before and after agree. The before runs are the model bench of 038e119
+(``signoff sim signoff/kayfold.toml model --corner C``), and so are the after
+runs; the per-code column compares the before runs' fits with the fit of this
+commit on the same netlists, all on 2026-12-25:
+
+========= =========== ============ ======================== ===================== ==============
+Corner    Best code   IIP3 maxima  Largest IIP3 change over Model agreement (dB), Parked code
+          (before /   (before /    the 32 codes, worse      before / after
+          after)      after)       sideband (dB)
+========= =========== ============ ======================== ===================== ==============
+tt        22 / 22     1 / 1        0.0002 (code 23)         0.699 / AGREETT        28
+ss_hot    0 / 0       1 / 1        0.0002 (code 9)          0.418 / AGREESS        31
+========= =========== ============ ======================== ===================== ==============
+
+The sign-off run prints the check at code 24 at every corner and seed as
+whole.model_network_check_db (README, Results). Carried from one side only,
+the check missed its 0.02 dB at a mismatch seed, which is why each code is
+carried from both (design failures, The fit's carried network).
 
 The model against the transistors
 ---------------------------------

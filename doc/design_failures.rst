@@ -227,6 +227,27 @@ Model null two codes low
   code moved to 28, two codes above the transistors', with a quadrature
   offset on both sidebands that no term tried so far explains.
 
+The fit's carried network
+  Solved at the middle code alone and carried to every other code through
+  the aux bank's change of admittance, the network missed one solved
+  directly at code 31 by 0.023 dB of IIP3 at ff_cold and 0.033 dB at ss_cold
+  (0.010 at tt), against the fit's own 0.02 dB check. The aux's current also
+  flows in Ld's resistance, which moves x by 0.15 mV and M2's current by
+  0.13% between codes 16 and 31 at tt, and the bank's two-port leaves that
+  out. Solved at codes 16, 24 and 31 and carried from the nearest, it still
+  missed by 0.021 dB at ss_cold's third mismatch seed in a clean-clone CI run,
+  which failed the whole bench there. The miss is nearly linear in the aux
+  current and of the same size from either side, so each code is now carried
+  from the solved codes on either side (0, 16 and 31) and the two are
+  weighted by the aux current; on the same seed's tables the check reads
+  0.003 dB (note on IM3 cancellation, The fit's cost).
+
+One point from ``ac lin 2``
+  ngspice steps a linear AC sweep by (stop - start) / (points - 1) only for
+  more than two points, so ``ac lin 2`` gives the start frequency alone. The
+  fit's source sweep has three points, and every AC table is checked for its
+  count of points.
+
 Reference mirror out of headroom at 1.08 V
   With the reference sink in aux_replica 10 um wide at L = 4 um, its diode
   sat at 0.81 V at ss_hot, which left the bias block's PMOS source 0.27 V and

@@ -5,9 +5,9 @@ The plan was reviewed before design work by reviewers who saw only the
 requirements and the plan. Each finding below is a failing case worked
 through by hand, with the fix that the plan took and the run that covers it.
 After the first whole-circuit cut the plan was revised and read again (R14 to
-R24, second table). The last table holds cases found later, by reading the
-plan again (C1 and C2) or in simulation (C3 and C4), with what was run for
-each.
+R24, second table). The third table holds cases found later, by reading the
+plan again or in simulation, with what was run for each, and the last one the
+findings of a third reading on the drawn core (R25 to R31).
 
 Findings on the plan
 --------------------
@@ -413,4 +413,39 @@ Later cases
        The IIP3 row still holds at tt (2.82 dBm).
      - iip3 at tt on the drawn core; cancellation note (The drawn core);
        pending goal spec.aux_depth
+
+Findings on the drawn core
+--------------------------
+
+A third reading, after the core and the replica were drawn, found R25 to
+R31. R25 to R30 concern the cancellation on the drawn core and its
+calibration and are not closed yet; R31 is the sign-off run's time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R31
+     - The last clean-clone CI took 108 min wall and 532 CPU-min on 8
+       cores. One whole run at tt took 862 s of CPU, 505 s of it in the
+       model's fit, which solved 489 operating points by gmin stepping; the
+       iip3 and model benches ran their calibration through the whole
+       bench's tone, and the planted aux fault reran whole at five corners
+       on two cores for about 43 min at the end.
+     - serious
+     - Fixed: the fit solves the network at three codes and carries it to
+       the rest from both sides through the aux bank's admittance, with one
+       AC sweep a drive and a nodeset (480 s of CPU before, 48 s after, at
+       tt); every
+       calibration transient ends at its last figure, the whole bench ends
+       at the parked code at a mismatch seed and runs its fit beside its
+       transient, the iip3 bench's two-tone runs go side by side, the IM3
+       slope runs at tt only, and the drawn blocks' sign-off runs go beside
+       the whole design's.
+     - CI_ROW
 

@@ -519,22 +519,15 @@ def sweep_code(codes):
 
 
 def network_codes(codes):
-    """The codes at which the fit deck solves the network: the sweep code, the top one and one halfway between.
-
-    The aux current grows about exponentially with the code, and with it the bias that the
-    aux moves (x, and M2's current, through the resistance of Ld), so the solved codes are
-    closest together near the top. Every other code is carried from the solved one whose
-    aux current is nearest.
-    """
-    middle, top = sweep_code(codes), max(codes)
-    return sorted({middle, (middle + top + 1) // 2, top})
+    """The codes at which the fit deck solves the network: both ends and the sweep code."""
+    return sorted({min(codes), sweep_code(codes), max(codes)})
 
 
 def check_code(codes):
     """The code at which the carried network is checked against one solved there, or None.
 
-    It lies halfway between the two highest solved codes, where a carried code is farthest
-    in aux current from the code it was carried from.
+    It lies halfway between the sweep code and the top, where the aux current, and with it
+    what a carried network leaves out, changes fastest.
     """
     solved = network_codes(codes)
     check = (solved[-2] + solved[-1] + 1) // 2 if len(solved) > 1 else solved[0]
@@ -722,6 +715,23 @@ def update_network(nodes, delta):
     return updated
 
 
+def blend(low, high, weight):
+    """weight times the node voltages of low plus the rest times those of high, drive by drive.
+
+    A network carried through the aux's admittance leaves out what the aux current moves
+    besides (x, and M2's current, through Ld's resistance), which is nearly linear in that
+    current. Carried from the solved codes on either side and weighted by the aux current,
+    the two errors cancel to first order.
+    """
+    blended = {}
+    for drive, (freq, values) in low.items():
+        other_freq, other = high[drive]
+        if not np.array_equal(freq, other_freq):
+            raise ModelError(f"the {drive} drive's frequencies differ between the two carried networks")
+        blended[drive] = (freq, {name: weight * values[name] + (1 - weight) * other[name] for name in values})
+    return blended
+
+
 def network_of(nodes, code):
     """The model's Network from node voltages: each probe at every frequency it reads."""
     needed = sorted({abs(frequency(index)) for index in FIRST + SECOND + [LOW, HIGH]})
@@ -775,9 +785,10 @@ def read_fit(folder, codes, coils, units, offsets, shifts, noise=True):
 
     coils are the inductances by instance, units the count of M1 instances, offsets
     the gate offsets at which one M1 unit's capacitance was read and shifts the count
-    of source shifts in M1's sweep. The network is solved at a few codes and carried to
-    every other code through the aux bank's change of admittance; at the check code it
-    was solved again, and the two must agree. Without noise the coils were not driven.
+    of source shifts in M1's sweep. The network is solved at the ends and the sweep code,
+    and carried to every other code from the solved codes on either side through the aux
+    bank's change of admittance; at the check code it was solved again, and the two must
+    agree. Without noise the coils were not driven.
     """
     folder = Path(folder)
     codes = contiguous(codes)
@@ -803,11 +814,14 @@ def read_fit(folder, codes, coils, units, offsets, shifts, noise=True):
     current = dict(zip(codes, aux))
     networks = {}
     for code in codes:
-        nearest = min(solved, key=lambda other: (abs(current[other] - current[code]), other))
-        nodes, admittance_there = solved[nearest]
-        if code != nearest:
-            nodes = update_network(nodes, read_admittance(folder, code) - admittance_there)
-        networks[code] = network_of(nodes, code)
+        if code in solved:
+            networks[code] = network_of(solved[code][0], code)
+            continue
+        below, above = max(c for c in solved if c < code), min(c for c in solved if c > code)
+        here = read_admittance(folder, code)
+        carried = [update_network(solved[end][0], here - solved[end][1]) for end in (below, above)]
+        weight = (current[above] - current[code]) / (current[above] - current[below])
+        networks[code] = network_of(blend(*carried, weight), code)
 
     fits = []
     for position, code in enumerate(codes):

@@ -114,6 +114,41 @@ def test_a_drive_off_the_grid_is_refused():
         model.update_network(nodes, np.zeros((len(grid), 2, 2), complex))
 
 
+def test_carried_from_both_sides_cancels_what_moves_with_the_aux_current():
+    grid = model.sweep_of("aux").frequencies()
+    matrix, aux_change = admittance(grid, 7), port_change(grid, 8)
+    # a change elsewhere in the network, linear in the aux current, that the two-port leaves out
+    elsewhere = np.zeros_like(matrix)
+    elsewhere[:, model.NODES.index("v(xdut.y)"), model.NODES.index("v(xdut.y)")] = 0.004
+    elsewhere[:, model.NODES.index("v(x)"), model.NODES.index("v(xdut.y)")] = -0.002j
+
+    def solved(share, aux_share):
+        return solve(with_change(matrix + share * elsewhere, aux_share * aux_change), grid)
+
+    low, high, share = solved(0.0, 0.0), solved(1.0, 1.0), 0.3
+    target = solved(share, share)
+    from_low = model.update_network(low, share * aux_change)
+    from_high = model.update_network(high, (share - 1) * aux_change)
+    blended = model.blend(from_low, from_high, 1 - share)
+
+    def miss(nodes):
+        return max(np.max(np.abs(nodes[drive][1][name] - target[drive][1][name]) / np.max(np.abs(target[drive][1][name])))
+                   for drive in target for name in model.NODES)
+
+    assert miss(from_low) > 1e-3 and miss(from_high) > 1e-3
+    assert miss(blended) < 0.05 * min(miss(from_low), miss(from_high))
+
+
+def test_blend_weighs_each_side_and_refuses_unlike_sweeps():
+    freq = np.array([1.0, 2.0])
+    low = {"m1": (freq, {"v(x)": np.array([1.0, 2.0])})}
+    high = {"m1": (freq, {"v(x)": np.array([3.0, 6.0])})}
+    assert np.allclose(model.blend(low, high, 0.75)["m1"][1]["v(x)"], [1.5, 3.0])
+    assert np.allclose(model.blend(high, low, 0.75)["m1"][1]["v(x)"], [2.5, 5.0])
+    with pytest.raises(model.ModelError, match="differ"):
+        model.blend(low, {"m1": (freq + 1, high["m1"][1])}, 0.5)
+
+
 # the aux bank's admittance from its two AC tables
 
 def test_bank_admittance_keeps_its_terminals_and_sign(tmp_path):
@@ -198,23 +233,24 @@ def test_code_bits_follow_the_level_of_vcode():
 
 
 def test_network_is_solved_at_three_codes_and_checked_at_a_fourth():
-    assert model.network_codes(range(32)) == [16, 24, 31] and model.check_code(range(32)) == 28
-    assert model.network_codes(range(3)) == [1, 2] and model.check_code(range(3)) is None
+    assert model.network_codes(range(32)) == [0, 16, 31] and model.check_code(range(32)) == 24
+    assert model.network_codes(range(3)) == [0, 1, 2] and model.check_code(range(3)) is None
     assert model.network_codes([0]) == [0] and model.check_code([0]) is None
 
 
 def test_fit_decks_sweep_once_and_solve_the_network_at_four_codes_only():
     module = bench()
     netlist = ROOT / "tests" / "cases" / "model_extracted_core.spice"
-    (sweeps, network), circuit, devices = module.fit_decks("header.spice", netlist, 1.2, noise=False)
+    (sweeps, network), circuit, bank = module.fit_decks("header.spice", netlist, 1.2, noise=False)
     assert "dc vcode 0 31 1" in sweeps and "wrnodev nodes.txt" in sweeps and "ac lin" not in sweeps
     assert ".include nodesets.spice" in network and ".include nodesets.spice" not in sweeps
     assert not any(line.startswith("dc ") for line in network.splitlines())
-    assert sorted({line.split("_")[1] for line in network.splitlines() if line.startswith("wrdata ac_")}) == [
-        "16", "24", "28", "31"]
+    assert sorted({int(line.split("_")[1]) for line in network.splitlines() if line.startswith("wrdata ac_")}) == [
+        0, 16, 24, 31]
     assert network.count("ac lin 107 1000 10600001000") == 3 * 5 + 4
     assert not any(f"ac_16_{coil}.txt" in network for coil in model.COILS) and not circuit["noise"]
-    assert "Xunit" not in sweeps + network and len(devices["bank"]) == 2
+    assert network.count("wrdata unit_") == len(module.UNIT_OFFSETS) and "wrdata unit_" not in sweeps
+    assert len(bank) == 2
     (_, noisy), _, _ = module.fit_decks("header.spice", netlist, 1.2)
     assert all(f"wrdata ac_16_{coil}.txt" in noisy for coil in model.COILS)
     with pytest.raises(module.FitDeckError, match="steps of one"):
@@ -234,14 +270,12 @@ def test_nodesets_keep_the_circuit_and_leave_the_held_nets():
 
 def test_device_deck_biases_the_bank_at_every_code():
     module = bench()
-    states = {code: {"v(xdut.xcore.auxg)": 0.2 + 0.01 * code, "v(x)": 1.1 + 0.001 * code, "v(m1_gate)": 0.55,
-                     "v(s1)": 0.05} for code in range(3)}
-    deck = module.device_deck("header.spice", {"unit": "sg13_lv_nmos w=5u l=0.13u", "bank": ["XA_bank bank_drain "
-                              "bank_gate 0 0 sg13_lv_nmos w=5u l=0.13u"]}, states, range(3))
+    states = {code: {"v(xdut.xcore.auxg)": 0.2 + 0.01 * code, "v(x)": 1.1 + 0.001 * code} for code in range(3)}
+    deck = module.device_deck("header.spice", ["XA_bank bank_drain bank_gate 0 0 sg13_lv_nmos w=5u l=0.13u"],
+                              states, range(3))
     assert "alter vbank_gate dc = 0.22" in deck and "alter vbank_drain dc = 1.102" in deck
-    assert "Vunit_bias unit_bias 0 dc 0.5" in deck and "Vunit_drain unit_drain 0 dc 1.051" in deck
     assert sum(line.startswith("wrdata bank_") for line in deck.splitlines()) == 6
-    assert "XA_bank bank_drain bank_gate 0 0" in deck
+    assert "XA_bank bank_drain bank_gate 0 0" in deck and "unit" not in deck
 
 
 def test_network_check_reads_gain_and_both_sidebands():

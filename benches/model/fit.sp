@@ -44,6 +44,13 @@ Vshift_aux shift_aux 0 dc 0
 Xdut rfin rfout iref en d4 d3 d2 d1 d0 cmp_clk rep_en cmp vdd_rf 0 vdd 0 {probe_ports} kayfold_analog
 {nodesets}
 
+* one M1 unit at M1's operating point, for its gate charge
+* It comes after Xdut so that every mismatch draw of kayfold_analog stays as in the other decks.
+Eunit_gate unit_bias 0 m1_gate s1 1
+Vunit_offset unit_gate unit_bias dc 0 ac 0
+Eunit_drain unit_drain 0 x s1 1
+Xunit unit_drain unit_gate 0 0 {unit}
+
 .control
 set num_threads=1
 * KLU, because every analysis starts from an operating point that the extracted core reaches
