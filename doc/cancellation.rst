@@ -480,9 +480,10 @@ second 18 and the bank's deck 5. The whole bench runs its fit beside its
 calibration transient, so the fit no longer adds to its wall time.
 
 Before and after agree. The before runs are the model bench of 038e119
-(``signoff sim signoff/kayfold.toml model --corner C``), and so are the after
-runs; the per-code column compares the before runs' fits with the fit of this
-commit on the same netlists, all on 2026-12-25:
+(``signoff sim signoff/kayfold.toml model --corner C``); the after runs are
+the model bench of be02998, in the same command at ss_hot and in the sign-off
+run at tt. The per-code column compares the before runs' fits with the fit of
+be02998 on the same netlists. All ran on 2026-12-25.
 
 ========= =========== ============ ======================== ===================== ==============
 Corner    Best code   IIP3 maxima  Largest IIP3 change over Model agreement (dB), Parked code
@@ -490,13 +491,14 @@ Corner    Best code   IIP3 maxima  Largest IIP3 change over Model agreement (dB)
           after)      after)       sideband (dB)
 ========= =========== ============ ======================== ===================== ==============
 tt        22 / 22     1 / 1        0.0002 (code 23)         0.699 / AGREETT        28
-ss_hot    0 / 0       1 / 1        0.0002 (code 9)          0.418 / AGREESS        31
+ss_hot    0 / 0       1 / 1        0.0002 (code 9)          0.418 / 0.418          31
 ========= =========== ============ ======================== ===================== ==============
 
 The sign-off run prints the check at code 24 at every corner and seed as
-whole.model_network_check_db (README, Results). Carried from one side only,
-the check missed its 0.02 dB at a mismatch seed, which is why each code is
-carried from both (design failures, The fit's carried network).
+whole.model_network_check_db; its worst is in the README (Results). Carried
+from one side only, the check missed its 0.02 dB at a mismatch seed, which is
+why each code is carried from both (design failures, The fit's carried
+network).
 
 The model against the transistors
 ---------------------------------

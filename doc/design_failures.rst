@@ -131,6 +131,16 @@ Model fit slow on the extracted core
   against 615 s and gave the same code, gain, power and calibration time to
   five digits.
 
+Kit PCell library in a shared temporary folder
+  In a clean-clone CI run the planted M1-bias fault's build stopped with
+  FileNotFoundError on /tmp/via_stack_code_pre.py. The kit's PCell library
+  writes a preprocessed copy of each PCell module under fixed names in the
+  temporary folder while it loads, and removes it, so the three faults'
+  layout builds, which signoff runs side by side, removed each other's
+  files. The layout scripts now load the library with a temporary folder of
+  their own; the drawn geometry is unchanged, and eight loads side by side
+  pass.
+
 Calibration path
 ----------------
 

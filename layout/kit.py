@@ -1,6 +1,7 @@
 """IHP SG13G2 PCells as gdstk cells, and the layer numbers that the layout scripts draw on."""
 
 import os
+import shutil
 import sys
 import tempfile
 
@@ -30,7 +31,16 @@ def _library():
                  os.path.join(KLAYOUT, "python", "pycell4klayout-api", "source", "python")):
         if path not in sys.path:
             sys.path.append(path)
-    import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+    # The kit's library writes and removes fixed files in the temporary folder as it loads,
+    # so builds side by side (the planted faults') would remove each other's: each load
+    # gets a folder of its own.
+    private = tempfile.mkdtemp(prefix="kayfold-pcells-")
+    saved, tempfile.tempdir = tempfile.tempdir, private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+    finally:
+        tempfile.tempdir = saved
+        shutil.rmtree(private, ignore_errors=True)
 
     library = db.Library.library_by_name("SG13_dev")
     if library is None:

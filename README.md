@@ -47,15 +47,16 @@ Drawing the core cost the technique most of its depth. On the schematic of the s
 
 | Run | Time | Source |
 |---|---|---|
-| One whole-circuit run (calibration and tone) on the RF model, schematic | 173 to 257 s of ngspice analysis time, on one thread, with eight runs sharing 8 cores | the whole bench's analysis_s in the sign-off run of 2026-12-24 on 5f80e84, every corner and seed |
-| The same on the extracted core and replica, with the KLU solver | 304 to 358 s | the whole bench's analysis_s in the sign-off run of 2026-12-25 on 64d1c99, every corner and seed |
-| The model's fit and evaluation that whole runs after it, at one corner, schematic | 262 to 532 s wall with four fits sharing 8 cores | run time printed by the law bench, `signoff sim -j 4 benches/law/law.toml law`, 2026-12-24 |
+| One whole-circuit run on the extracted core and replica, with the KLU solver: calibration and the tone's gain window | WHOLE_NOMINAL s of ngspice analysis time | the whole bench's analysis_s at the five corners in the sign-off run of 2026-12-25 on COMMIT |
+| The same to the parked code only, at a mismatch seed | WHOLE_SEED s | the same run, at every seed |
+| The model's fit at tt on the extracted core, run alone | 48 s of CPU without the coils (as the whole bench runs it) and FITNOISE with them (as the model bench runs it), against 480 s before | the fit of be02998 and the fit deck of 038e119 on the same netlist, 2026-12-25 (note on IM3 cancellation, The fit's cost) |
 | One two-tone run of kayfold_analog at 1 ps on the RF model | about 2 min on one thread on the schematic, about 6 min on the extracted core | iip3 bench at tt, 2026-12-24, on each |
-| Model bench at tt (calibration, fit deck, three two-tone runs), schematic | 23 min wall with seven other runs on 8 cores | `signoff sim signoff/kayfold.toml model --corner tt`, 2026-12-24 |
-| CI, `.ci/run` in a clean clone, the three sign-off runs included | 108 min 5 s wall, 532 min of CPU (499 user, 33 system), on 8 cores | `time bash .ci/run` with an empty HOME, 2026-12-25, on commit 64d1c99; SIGNOFF PASS lna_core and aux_replica, SIGNOFF OPEN kayfold, exit 0 |
+| The iip3 bench at tt: calibration to the parked code, then its three two-tone runs side by side | 7 min 42 s wall, 15 min of CPU | `signoff sim signoff/kayfold.toml iip3 --corner tt --samples 0`, 2026-12-25, on 0671a71 |
+| Model bench at tt: calibration and fit side by side, then one two-tone run | MODEL_TT s wall, against 24 min 35 s before | the model bench's run time in the sign-off run of 2026-12-25 on COMMIT; before, `signoff sim signoff/kayfold.toml model --corner tt` on 038e119 |
+| CI, `.ci/run` in a clean clone, the three sign-off runs included | CI_WALL wall, CI_CPU of CPU (CI_USER user, CI_SYS system), on 8 cores; the planted faults' reruns FAULTS_WALL of it | `time bash .ci/run` with an empty HOME, 2026-12-25, on commit COMMIT; CI_VERDICT |
 | Transistor two-tone sweep over 32 codes at tt | about 30 min wall with four workers | `STUDY_WORKERS=4 signoff sim benches/study/study.toml study --corner tt_27`, 2026-12-24 |
 
-CI runs well past the 30 minutes it aims at. Since whole fits the model at every corner and seed, the 25 whole runs are most of its CPU time, and the faults check runs whole again at the five corners with the planted aux; signoff/kayfold.toml sets patience = 5 for it, since the extracted core makes each run slower.
+The whole design's checks take SPEC_WALL of CI. signoff then plants the three faults, each in a copy on two of the 8 cores, and the aux-length fault reruns the whole bench at the five corners, calibration and fit, which takes FAULTS_WALL. The drawn blocks' sign-off runs go beside the whole design's. Each whole run fits the model beside its calibration transient, and at a mismatch seed, where its rows read only the calibration time and the code, it ends once the code is parked. The iip3 bench takes the IM3 slope (-35 against -30 dBm), which no row judges, at tt only; at the other corners it runs -30 dBm and the aux's gate at 0 V.
 
 ## Blocks
 
