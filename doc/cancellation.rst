@@ -464,19 +464,20 @@ wrnodev. A nodeset halves an operating point (0.2 to 0.34 s against 0.42 to
 and vdd_rf, held by its source and an inductor, has none, so the nodeset
 leaves out the nets that the bench's sources hold.
 
-The CPU time of the fit at tt on the extracted core, each run alone on one
-thread with two to five other runs on the 8 cores, 2026-12-25:
+The CPU time of the fit at tt on the extracted core, on one thread, on
+2026-12-25. The before run shared the 8 cores with five other runs, the after
+runs had the machine to themselves:
 
 ======================================================== ============
 Fit                                                      CPU time
 ======================================================== ============
 Before, the fit deck of 038e119 (``time ngspice -b``)    480 s
-After, without the coils, as the whole bench runs it      48 s
-After, with the coils, as the model bench runs it         FITNOISE
+After, without the coils, as the whole bench runs it      56 s
+After, with the coils, as the model bench runs it         60 s
 ======================================================== ============
 
-Of the 48 s the first deck takes 25 (its device sweeps are as before), the
-second 18 and the bank's deck 5. The whole bench runs its fit beside its
+Of the 56 s the first deck takes 35 (its device sweeps are as before), the
+second 16 and the bank's deck 5. The whole bench runs its fit beside its
 calibration transient, so the fit no longer adds to its wall time.
 
 Before and after agree. The before runs are the model bench of 038e119
@@ -490,7 +491,7 @@ Corner    Best code   IIP3 maxima  Largest IIP3 change over Model agreement (dB)
           (before /   (before /    the 32 codes, worse      before / after
           after)      after)       sideband (dB)
 ========= =========== ============ ======================== ===================== ==============
-tt        22 / 22     1 / 1        0.0002 (code 23)         0.699 / AGREETT        28
+tt        22 / 22     1 / 1        0.0002 (code 23)         0.699 / 0.699          28
 ss_hot    0 / 0       1 / 1        0.0002 (code 9)          0.418 / 0.418          31
 ========= =========== ============ ======================== ===================== ==============
 

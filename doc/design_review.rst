@@ -440,12 +440,14 @@ calibration and are not closed yet; R31 is the sign-off run's time.
      - serious
      - Fixed: the fit solves the network at three codes and carries it to
        the rest from both sides through the aux bank's admittance, with one
-       AC sweep a drive and a nodeset (480 s of CPU before, 48 s after, at
+       AC sweep a drive and a nodeset (480 s of CPU before, 56 s after, at
        tt); every
        calibration transient ends at its last figure, the whole bench ends
        at the parked code at a mismatch seed and runs its fit beside its
        transient, the iip3 bench's two-tone runs go side by side, the IM3
        slope runs at tt only, and the drawn blocks' sign-off runs go beside
        the whole design's.
-     - CI_ROW
+     - ``time bash .ci/run`` in a clean clone with an empty HOME,
+       2026-12-25, on 56de20e: 37 min 32 s wall, 200 CPU-min, of which the
+       planted faults' reruns took 12 min 32 s (README, Run times)
 

@@ -19,7 +19,7 @@ Kayfold is a 5.2 GHz folded-cascode low-noise amplifier for the 5 GHz receiver o
 
 ## Results
 
-Every figure below was made by the sign-off run `signoff run signoff/kayfold.toml` inside `.ci/run` in a clean clone on 2026-12-25, on commit 64d1c99, at the five locked corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 125 C, slow passives), ff_cold and ff_hot (1.32 V, -40 and 125 C, fast passives). In that run lna_core and aux_replica are their layouts, extracted with capacitance only, and the other blocks are schematics; M1, M2 and the aux use the kit's RF device model (rfmode = 1). The worst corner is named. The Source column says whether a figure comes from the extracted core, the schematic or the model.
+Every figure below was made by the sign-off run `signoff run signoff/kayfold.toml` inside `.ci/run` in a clean clone on 2026-12-25, on commit 56de20e, at the five locked corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 125 C, slow passives), ff_cold and ff_hot (1.32 V, -40 and 125 C, fast passives). In that run lna_core and aux_replica are their layouts, extracted with capacitance only, and the other blocks are schematics; M1, M2 and the aux use the kit's RF device model (rfmode = 1). The worst corner is named. The Source column says whether a figure comes from the extracted core, the schematic or the model.
 
 | Row | Limit | Worst | At | Best corner | Source | Status |
 |---|---|---|---|---|---|---|
@@ -30,7 +30,7 @@ Every figure below was made by the sign-off run `signoff run signoff/kayfold.tom
 | The same four with one gate resistance a drawn feed (bench feeds) | as above | S21 10.70 dB, NF 3.04 dB, S11 -10.30 dB, K 2.43 | ss_cold, ss_hot, ff_hot, ff_hot | | extracted core, feeds restored | met; stands in for the tool row rf_gate_feeds |
 | IIP3 at the parked code, worse sideband | at least -7 dBm | -1.68 dBm | ss_cold (code 18) | 4.30 dBm (ff_hot, code 31) | extracted core and replica | met (tt 2.82 dBm at code 28) |
 | Depth: worse-sideband OIP3 at the parked code against the aux's gate at 0 V, -30 dBm a tone (goal at tt) | at least 6 dB | 0.59 dB at tt | | | extracted core and replica | missed, pending (schematic: 7.03 dB); 2.12 (ff_cold), 1.12 (ff_hot), -4.76 (ss_cold) and -2.88 dB (ss_hot) at the other corners |
-| Gain of a -40 dBm tone after calibration, whole circuit | at least 10 dB | 10.78 dB | ss_hot seed 3 (code 31) | 13.32 dB (ff_cold) | extracted core and replica | met (tt 12.36 dB) |
+| Gain of a -40 dBm tone after calibration, whole circuit | at least 10 dB | 10.97 dB | ss_hot (code 31) | 13.26 dB (ff_cold) | extracted core and replica | met (tt 12.36 dB); at the mismatch seeds, where no row reads it, the whole bench no longer runs the tone (10.78 dB at ss_hot seed 3 in the sign-off run of 64d1c99) |
 | Enable to done | at most 4 us | 3.2475 us | every corner and seed | | extracted core and replica | met |
 | Power at tt after calibration | at most 10 mW | 8.95 mW | tt | | extracted core and replica | met |
 | Parked code within 1 LSB of the model's best | at most 1 LSB | 31 LSB | ss_hot | 0 (ff_hot) | model fitted on the extracted core, and the extracted core | met at ff_cold (1) and ff_hot; missed at tt (6), ss_cold (18) and ss_hot (31), and at 15 of 20 mismatch seeds (worst 31, ss_hot; tt 1 to 8, ff_cold 3 to 10, ff_hot 0); pending |
@@ -38,6 +38,8 @@ Every figure below was made by the sign-off run `signoff run signoff/kayfold.tom
 | Stretch: IIP3 at tt | at least 0 dBm | 2.82 dBm | tt | | extracted core and replica | met |
 | Stretch: NF at tt | at most 3.5 dB | 2.19 dB | tt | | extracted core and replica | met |
 | Own rules: LU.b and wide-line spacing on both GDS | 0 of each | 0 | | | layouts | met; worst N+ to tie 6.0 um (lna_core) and 5.6 um (aux_replica) |
+
+The model's network, solved at three codes and carried to the others (note on IM3 cancellation, The model), agreed with one solved directly at code 24 within 0.0032 dB of IIP3 at every corner and seed, the worst at ss_cold seed 3 (whole.model_network_check_db), against the fit's own 0.02 dB.
 
 The drawn blocks pass DRC and LVS in their own configurations (SIGNOFF PASS for lna_core, 25024 um2, S21 of the core alone met at every corner, and for aux_replica, 5947 um2, trip within 1 LSB of the schematic's at every corner).
 
@@ -47,16 +49,16 @@ Drawing the core cost the technique most of its depth. On the schematic of the s
 
 | Run | Time | Source |
 |---|---|---|
-| One whole-circuit run on the extracted core and replica, with the KLU solver: calibration and the tone's gain window | WHOLE_NOMINAL s of ngspice analysis time | the whole bench's analysis_s at the five corners in the sign-off run of 2026-12-25 on COMMIT |
-| The same to the parked code only, at a mismatch seed | WHOLE_SEED s | the same run, at every seed |
-| The model's fit at tt on the extracted core, run alone | 48 s of CPU without the coils (as the whole bench runs it) and FITNOISE with them (as the model bench runs it), against 480 s before | the fit of be02998 and the fit deck of 038e119 on the same netlist, 2026-12-25 (note on IM3 cancellation, The fit's cost) |
+| One whole-circuit run on the extracted core and replica, with the KLU solver: calibration and the tone's gain window | 350 to 399 s of ngspice analysis time, with eight or more runs sharing 8 cores | the whole bench's analysis_s at the five corners in the sign-off run of 2026-12-25 on 56de20e |
+| The same to the parked code only, at a mismatch seed | 187 to 298 s | the same run, at every seed |
+| The model's fit at tt on the extracted core, on one thread | 56 s of CPU without the coils (as the whole bench runs it) and 60 s with them (as the model bench runs it), against 480 s before | the fit of 56de20e on an idle machine and the fit deck of 038e119 beside five other runs, on the same netlist, 2026-12-25 (note on IM3 cancellation, The fit's cost) |
 | One two-tone run of kayfold_analog at 1 ps on the RF model | about 2 min on one thread on the schematic, about 6 min on the extracted core | iip3 bench at tt, 2026-12-24, on each |
 | The iip3 bench at tt: calibration to the parked code, then its three two-tone runs side by side | 7 min 42 s wall, 15 min of CPU | `signoff sim signoff/kayfold.toml iip3 --corner tt --samples 0`, 2026-12-25, on 0671a71 |
-| Model bench at tt: calibration and fit side by side, then one two-tone run | MODEL_TT s wall, against 24 min 35 s before | the model bench's run time in the sign-off run of 2026-12-25 on COMMIT; before, `signoff sim signoff/kayfold.toml model --corner tt` on 038e119 |
-| CI, `.ci/run` in a clean clone, the three sign-off runs included | CI_WALL wall, CI_CPU of CPU (CI_USER user, CI_SYS system), on 8 cores; the planted faults' reruns FAULTS_WALL of it | `time bash .ci/run` with an empty HOME, 2026-12-25, on commit COMMIT; CI_VERDICT |
+| Model bench at tt: calibration and fit side by side, then one two-tone run | 356 s wall, against 24 min 35 s before | the model bench's run time in the sign-off run of 2026-12-25 on 56de20e; before, `signoff sim signoff/kayfold.toml model --corner tt` on 038e119 |
+| CI, `.ci/run` in a clean clone, the three sign-off runs included | 37 min 32 s wall, 200 min of CPU (196 user, 4 system), on 8 cores; the planted faults' reruns 12 min 32 s of it | `time bash .ci/run` with an empty HOME, 2026-12-25, on commit 56de20e; SIGNOFF PASS lna_core and aux_replica, SIGNOFF OPEN kayfold, exit 0; the two runs before it failed, on 6e1d9dd after 43 min 19 s and on be02998 after 41 min 4 s (design failures, The fit's carried network and Kit PCell library in a shared temporary folder) |
 | Transistor two-tone sweep over 32 codes at tt | about 30 min wall with four workers | `STUDY_WORKERS=4 signoff sim benches/study/study.toml study --corner tt_27`, 2026-12-24 |
 
-The whole design's checks take SPEC_WALL of CI. signoff then plants the three faults, each in a copy on two of the 8 cores, and the aux-length fault reruns the whole bench at the five corners, calibration and fit, which takes FAULTS_WALL. The drawn blocks' sign-off runs go beside the whole design's. Each whole run fits the model beside its calibration transient, and at a mismatch seed, where its rows read only the calibration time and the code, it ends once the code is parked. The iip3 bench takes the IM3 slope (-35 against -30 dBm), which no row judges, at tt only; at the other corners it runs -30 dBm and the aux's gate at 0 V.
+The whole design's checks take 24 min 40 s of CI. signoff then plants the three faults, each in a copy on two of the 8 cores, and the aux-length fault reruns the whole bench at the five corners, calibration and fit, which takes 12 min 32 s. The drawn blocks' sign-off runs go beside the whole design's. Each whole run fits the model beside its calibration transient, and at a mismatch seed, where its rows read only the calibration time and the code, it ends once the code is parked. The iip3 bench takes the IM3 slope (-35 against -30 dBm), which no row judges, at tt only; at the other corners it runs -30 dBm and the aux's gate at 0 V.
 
 ## Blocks
 
