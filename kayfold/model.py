@@ -737,8 +737,8 @@ def network_of(nodes, code):
     needed = sorted({abs(frequency(index)) for index in FIRST + SECOND + [LOW, HIGH]})
     table = {}
     for drive, (freq, values) in nodes.items():
-        for probe, (plus, minus) in PROBES.items():
-            table[drive, probe] = (freq, values[plus] - values[minus] if minus else values[plus])
+        for probe in PROBES:
+            table[drive, probe] = (freq, _probe(values, probe, f"the {drive} drive at code {code}"))
         for f in needed if drive in DEVICES else [F1]:
             if not np.any(np.abs(freq - AC_OFFSET - f) < 1.0):
                 raise ModelError(f"the {drive} drive at code {code} has no point at {f:g} Hz")
