@@ -365,7 +365,8 @@ gate and into x, which the drive of the aux gate and the aux's own injection
 give, the ports of the changed network settle at (1 + Z_pp dY)^-1 v0_p and
 every node at v0 - Z dY v_p. The aux current also flows in Ld's resistance,
 which moves x and M2's current slightly (0.15 mV and 0.13% between codes 16
-and 31 at tt), and the two-port leaves that out. Its effect is nearly linear
+and 31 at tt, in the fit's operating points on the extracted core, 2026-12-25),
+and the two-port leaves that out. Its effect is nearly linear
 in the aux current, so each code is carried from the solved codes on either
 side and the two are weighted by the aux current, which cancels it to first
 order. At code 24 the network is solved once more, and the model's gain and
@@ -460,7 +461,8 @@ coils (the whole bench) or 47 with them (the model bench) in a second one,
 each from a nodeset, plus 64 small runs of the bank. The second deck's
 analyses start from the top code's node voltages, which the first writes with
 wrnodev. A nodeset halves an operating point (0.2 to 0.34 s against 0.42 to
-0.7 s at tt), but KLU can set one only on a node that has a diagonal entry,
+0.7 s, single operating points of the fit deck at tt on the extracted core,
+2026-12-25), but KLU can set one only on a node that has a diagonal entry,
 and vdd_rf, held by its source and an inductor, has none, so the nodeset
 leaves out the nets that the bench's sources hold.
 

@@ -132,7 +132,7 @@ Model fit slow on the extracted core
   five digits.
 
 Kit PCell library in a shared temporary folder
-  In a clean-clone CI run the planted M1-bias fault's build stopped with
+  In the clean-clone CI run on be02998 the planted M1-bias fault's build stopped with
   FileNotFoundError on /tmp/via_stack_code_pre.py. The kit's PCell library
   writes a preprocessed copy of each PCell module under fixed names in the
   temporary folder while it loads, and removes it, so the three faults'
@@ -241,12 +241,14 @@ The fit's carried network
   Solved at the middle code alone and carried to every other code through
   the aux bank's change of admittance, the network missed one solved
   directly at code 31 by 0.023 dB of IIP3 at ff_cold and 0.033 dB at ss_cold
-  (0.010 at tt), against the fit's own 0.02 dB check. The aux's current also
+  (0.010 at tt), against the fit's own 0.02 dB check (the model's fit on the
+  extracted netlist of the model bench of 038e119, with each corner's models,
+  outside signoff, 2026-12-25). The aux's current also
   flows in Ld's resistance, which moves x by 0.15 mV and M2's current by
   0.13% between codes 16 and 31 at tt, and the bank's two-port leaves that
   out. Solved at codes 16, 24 and 31 and carried from the nearest, it still
-  missed by 0.021 dB at ss_cold's third mismatch seed in a clean-clone CI run,
-  which failed the whole bench there. The miss is nearly linear in the aux
+  missed by 0.021 dB at ss_cold's third mismatch seed in the clean-clone CI
+  run on 6e1d9dd, which failed the whole bench there. The miss is nearly linear in the aux
   current and of the same size from either side, so each code is now carried
   from the solved codes on either side (0, 16 and 31) and the two are
   weighted by the aux current; on the same seed's tables the check reads
