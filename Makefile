@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/kayfold.toml
 DRAWN := lna_core aux_replica
 
-.PHONY: all whole tables rtl gds png search pytest signoff test study decompose law law_check seed_check branch crossings clean
+.PHONY: all whole tables rtl gds png sar_bench sar_flow pytest signoff test sweep plots contribution study decompose law law_check seed_check branch crossings clean
 
 all: whole
 
@@ -20,10 +20,14 @@ build/rtl/sar.vvp: rtl/sar.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-search: rtl/sar.sv rtl/tb_sar_search.sv
-	mkdir -p build/rtl
-	iverilog -g2012 -o build/rtl/tb_sar_search.vvp rtl/sar.sv rtl/tb_sar_search.sv
-	vvp -n build/rtl/tb_sar_search.vvp
+# the SAR's self-checking testbench and reset test in Icarus
+sar_bench:
+	$(PYTHON) benches/sar/sar_bench.py
+
+# the SAR through the stock OpenROAD flow, and the flow's own picture of it in doc/
+sar_flow:
+	$(PYTHON) benches/sar/sar_flow.py
+	cp build/sar_flow/flow/reports/ihp-sg13g2/sar/base/final_all.webp.png doc/sar_layout.png
 
 # the drawn blocks: GDS from their layout scripts, and the small pictures in doc/
 gds: $(DRAWN:%=build/gds/%.gds)
@@ -56,6 +60,30 @@ test: tables rtl gds pytest
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 	$(MAKE) signoff
+
+# the model's code and temperature sweep on the drawn view, and its record doc/model_sweep.rst;
+# a failed condition is written into the record before the target fails
+sweep: gds
+	status=0; \
+	$(SIGNOFF) sim -j 3 --out build/sweep/model benches/sweep/sweep.toml model || status=1; \
+	$(SIGNOFF) sim -j 3 --out build/sweep/trip benches/sweep/sweep.toml trip || status=1; \
+	$(PYTHON) benches/sweep/table.py || status=1; \
+	exit $$status
+
+# the datasheet's curves doc/datasheet_*.png; every run goes ahead so that a missed row
+# (whole's cal_code at present) still leaves its plot, and the target fails at its end
+plots: sweep rtl
+	status=0; \
+	SWEEP_WORKERS=3 $(SIGNOFF) sim -j 1 --out build/datasheet/twotone --corner tt benches/sweep/sweep.toml twotone || status=1; \
+	$(SIGNOFF) sim -j 3 --out build/datasheet/sparam --corner tt,ss_cold,ss_hot,ff_cold,ff_hot $(CONFIG) sparam || status=1; \
+	$(SIGNOFF) sim -j 3 --out build/datasheet/noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot $(CONFIG) noise || status=1; \
+	$(SIGNOFF) sim -j 1 --out build/datasheet/whole --corner tt --samples 0 $(CONFIG) whole || status=1; \
+	$(PYTHON) benches/datasheet/plots.py || status=1; \
+	exit $$status
+
+# the aux's contribution at -40 dBm a tone for the datasheet, at tt
+contribution: gds rtl
+	$(SIGNOFF) sim -j 1 --out build/datasheet/contribution_tt --corner tt --samples 0 benches/datasheet/contribution.toml contribution
 
 study: rtl
 	$(SIGNOFF) sim benches/study/study.toml study

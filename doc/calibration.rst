@@ -18,7 +18,8 @@ through R_rep, with vthr, the bias block's ithr current through R_ref. While
 vrep is above vthr the replica current is still below its target and the bit
 is kept. After the fifth bit the code is parked, the comparator clock stops,
 rep_en falls so that the replica and the reference draw nothing, and done
-rises. That is 65 cycles, 3.25 us from the first clock edge after en.
+rises on the 65th rising clock edge after en, which is 3.2 us plus the
+enable phase and never more than 3.25 us (SAR note, Operation).
 
 .. list-table::
    :header-rows: 1

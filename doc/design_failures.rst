@@ -268,6 +268,24 @@ Reference mirror out of headroom at 1.08 V
   sink's drain, one Vgs below vdd under its cascode, still leaves ithr 5%
   high at 1.32 V.
 
+Trip deck on the drawn replica
+  The calibration path's trip deck (benches/blocks/trip.sp) reads the
+  replica's switch and reference mirror currents by their schematic
+  instance names. The extraction renames the replica's devices, so on the
+  drawn view ngspice printed 64 errors, went on, and signoff failed the run
+  (``make sweep``'s first trip run at tt, 2026-12-25). The sweep's own deck,
+  benches/sweep/trip.sp, takes the trip point from the vrep and vthr node
+  voltages and the coil currents only. At tt on the drawn view its trip
+  point is 28.36, so the SAR parks on 28, as the whole bench does.
+  benches/blocks/trip.sp stays for the studies on the schematic.
+
+SDC port that matches nothing
+  A misspelt port in the SAR's SDC (cmq for cmp, in a scratch copy) only
+  made the flow print a warning, and the flow finished with that input
+  unconstrained, which would have read as met slack. The flow script's own
+  timing sessions now fail on any warning or error, and the same misspelt
+  port fails the bench.
+
 Law sweep stopped at its last line
   The transistor sweep of the law check ran every third code and then the
   codes around the best, and counted IIP3 maxima with a function that needs

@@ -6,8 +6,10 @@ requirements and the plan. Each finding below is a failing case worked
 through by hand, with the fix that the plan took and the run that covers it.
 After the first whole-circuit cut the plan was revised and read again (R14 to
 R24, second table). The third table holds cases found later, by reading the
-plan again or in simulation, with what was run for each, and the last one the
-findings of a third reading on the drawn core (R25 to R31).
+plan again or in simulation, with what was run for each. The fourth holds
+the findings of a third reading on the drawn core (R25 to R31), and the last
+the cases met while the logic, the model sweep and the datasheet were built
+(R32 to R39).
 
 Findings on the plan
 --------------------
@@ -451,3 +453,89 @@ calibration and are not closed yet; R31 is the sign-off run's time.
        2026-12-25, on 56de20e: 37 min 32 s wall, 200 CPU-min, of which the
        planted faults' reruns took 12 min 32 s (README, Run times)
 
+
+Findings on the logic, the model sweep and the datasheet
+--------------------------------------------------------
+
+R32 to R39 were found while the SAR's testbench and flow, the model's
+sweep on the drawn view and the datasheet were built, in the runs named
+beside each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R32
+     - The plan gives the calibration as 65 cycles, 3.25 us plus up to
+       50 ns of enable phase. done rises on the 65th rising edge after en,
+       and the first of those comes within one period of en, so en to done
+       is 3.2 us plus the phase, at most 3.25 us.
+     - minor
+     - Fixed in the calibration note and the SAR note. The whole bench's
+       3.2474 to 3.2475 us is 3.2 us plus 47 ns of phase.
+     - sar_bench, which checks every output after every edge up to 20
+       past done, at eight enable phases; cal_time
+   * - R33
+     - A port name in the SAR's SDC that matches nothing gives only a
+       warning, and the flow finishes with that port unconstrained, so its
+       slack would read as met.
+     - moderate
+     - Fixed: the flow script's timing sessions fail on any warning or
+       error. A misspelt cmp in a scratch copy failed the bench.
+     - sar_flow; tests/test_sar_flow.py
+   * - R34
+     - The flow repairs hold with the slow and fast Liberty in one
+       session, while sign-off times one corner at a time, so a hold fix
+       can be missed at the fast corner.
+     - minor
+     - HOLD_SLACK_MARGIN of 0.1 ns in the flow. The fast corner's hold
+       slack is 0.116 ns, set by code[4] against its minimum output delay
+       of 0.
+     - sar_hold_fast
+   * - R35
+     - The calibration path's trip deck reads replica device currents by
+       schematic instance names, which the extraction renames, so on the
+       drawn replica it failed.
+     - moderate
+     - Fixed for the sweep: benches/sweep/trip.sp reads node voltages
+       and coil currents only.
+     - make sweep's trip runs (Model sweep over corners and temperature)
+   * - R36
+     - On the drawn view the calibration path predicts a code 5 to 7 LSB
+       above the model's best at every temperature at tt, and from 50 C
+       the trip point lies past the top of the window.
+     - serious
+     - Not fixed: the reference law and the window were set on the
+       schematic, where the null lay elsewhere. They follow once the
+       cancellation holds on the drawn core.
+     - cal_code (pending); Model sweep over corners and temperature
+   * - R37
+     - On the drawn view the model finds two IIP3 maxima at ss_cold,
+       ff_cold and at tt from -40 to -25 C, and its best code is 0 at both
+       ss corners, where the native IM3 is not expansive.
+     - moderate
+     - Not fixed: this is the cancellation on the drawn core, which is
+       open (IM3 cancellation, The drawn core).
+     - Model sweep over corners and temperature; pending
+       aux_depth_corners
+   * - R38
+     - IIP3 alone overstates the aux. At -40 dBm a tone and tt the aux
+       raises IIP3 by 1.40 dB, while its OIP3 gain over the aux's gate at
+       0 V is 1.11 dB, since it also costs 0.29 dB of gain.
+     - minor
+     - The datasheet gives OIP3 against the aux's gate at 0 V on both
+       sidebands at -30 and -40 dBm.
+     - iip3's depth_db; benches/datasheet/contribution.py at tt
+   * - R39
+     - At tt on the drawn view the model's IIP3 peak reads 0.77 dB above
+       the transistors' (3.99 against 3.22 dBm), and its NF 0.2 dB below
+       the noise bench's at code 31 (2.00 against 2.19 dB).
+     - minor
+     - Not fixed: within the model's 3 dB agreement, and the best codes
+       agree (22 and 21, equal to three decimals at 22).
+     - model_agreement; datasheet, IIP3 against code

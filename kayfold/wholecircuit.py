@@ -235,7 +235,7 @@ Xdut rfin rfout iref en d4 d3 d2 d1 d0 cmp_clk rep_en cmp vdd 0 vdd 0 kayfold_an
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4 klu
+option method=gear reltol={reltol} klu
 op
 let i2 = i(l.xdut.xlo.l1)
 let i3 = i(l.xdut.xld.l1) - i(l.xdut.xls.l1) - i2
@@ -256,6 +256,7 @@ TWOTONE_F1 = 5.2e9
 TWOTONE_F2 = 5.3e9
 TWOTONE_SETTLE = 6e-9
 TWOTONE_STEP = 1e-12
+TWOTONE_RELTOL = 1e-4
 
 
 def code_sources(code, vdd):
@@ -269,7 +270,8 @@ def code_sources(code, vdd):
     return "\n".join(lines)
 
 
-def twotone(folder, header, netlist, vdd, code, pin_dbm, name="twotone", aux_off=False, step=TWOTONE_STEP):
+def twotone(folder, header, netlist, vdd, code, pin_dbm, name="twotone", aux_off=False, step=TWOTONE_STEP,
+            reltol=TWOTONE_RELTOL):
     """Two tones at 5.2 and 5.3 GHz into kayfold_analog at a fixed code.
 
     With aux_off the aux's gate is held at 0 V instead of the DAC's tap.
@@ -284,7 +286,7 @@ def twotone(folder, header, netlist, vdd, code, pin_dbm, name="twotone", aux_off
     deck = preamble(f"Kayfold two-tone at code {code}, {pin_dbm} dBm a tone", header, netlist, tops)
     deck += TWOTONE.format(
         vdd=vdd, code_sources=code_sources(code, vdd), amplitude=tone_volts(pin_dbm),
-        f1=TWOTONE_F1, f2=TWOTONE_F2, source_ohm=SOURCE_OHM, step=step,
+        f1=TWOTONE_F1, f2=TWOTONE_F2, source_ohm=SOURCE_OHM, step=step, reltol=reltol,
         stop=TWOTONE_SETTLE + period, name=name,
     )
     log = run(deck, folder, name)

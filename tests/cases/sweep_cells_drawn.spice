@@ -1,0 +1,9 @@
+* The cells of bench model, one device of each drawn block kept
+.subckt lna_core g s1 x y ybias rfout t vb1 vb2 vaux vdd vss
+X0 ybias ybias vss vss sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.13u pre_layout=0
+X3 y vb2 x vdd sg13_lv_pmos ad=0.95p pd=5.38u as=1.7p ps=10.68u w=5u l=0.13u pre_layout=0 rfmode=1
+.ends lna_core
+.subckt aux_replica vdac ithr rep_en vrep vthr vdd vss
+X0 ithr ithr ndiode_s vss sg13_lv_nmos ad=0.95p pd=5.38u as=1.7p ps=10.68u w=5u l=4u pre_layout=0
+X1 nrd vdac vss vss sg13_lv_nmos ad=0.95p pd=5.38u as=1.7p ps=10.68u w=5u l=0.13u pre_layout=0 rfmode=1
+.ends aux_replica

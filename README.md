@@ -38,12 +38,17 @@ Every figure below was made by the sign-off run `signoff run signoff/kayfold.tom
 | Stretch: IIP3 at tt | at least 0 dBm | 2.82 dBm | tt | | extracted core and replica | met |
 | Stretch: NF at tt | at most 3.5 dB | 2.19 dB | tt | | extracted core and replica | met |
 | Own rules: LU.b and wide-line spacing on both GDS | 0 of each | 0 | | | layouts | met; worst N+ to tie 6.0 um (lna_core) and 5.6 um (aux_replica) |
+| SAR testbench: failed checks over 219 searches | 0 | 0 | | | RTL in Icarus | met (SAR_RUN) |
+| SAR reset test: unknown outputs | 0 | 0 | | | RTL in Icarus | met (SAR_RUN) |
+| SAR in the stock OpenROAD flow: violations after routing | 0 | 0 | | | routed SAR | met (SAR_RUN) |
+| SAR setup slack, 5% derate | at least 0 | 28.94 ns | slow | 29.45 ns (fast) | routed SAR | met (SAR_RUN) |
+| SAR hold slack, 5% derate | at least 0 | 0.116 ns | fast | 0.349 ns (slow) | routed SAR | met (SAR_RUN) |
 
 The model's network, solved at three codes and carried to the others (note on IM3 cancellation, The model), agreed with one solved directly at code 24 within 0.0032 dB of IIP3 at every corner and seed, the worst at ss_cold seed 3 (whole.model_network_check_db), against the fit's own 0.02 dB.
 
 The drawn blocks pass DRC and LVS in their own configurations (SIGNOFF PASS for lna_core, 25024 um2, S21 of the core alone met at every corner, and for aux_replica, 5947 um2, trip within 1 LSB of the schematic's at every corner).
 
-Drawing the core cost the technique most of its depth. On the schematic of the same circuit the aux nulls both sidebands at tt with 7.03 dB of depth; on the extracted core the native IM3 turns by about 45 degrees on both sidebands, and that quadrature is out of the aux's reach, so the depth at tt is 0.59 dB. The wiring capacitance is not the cause, and the extracted devices themselves are (IM3 cancellation, The drawn core; design review, C16). The IIP3 row still holds at every corner, and the cancellation has to be realigned to the drawn core's native phase. With the null gone the model's best code at tt moved to 22 while the calibration parks on 28, so cal_code now misses at tt as well as at the ss corners, where there is no null to follow (calibration note). The planted fault "aux channel length doubled" fails cal_code at tt (24 LSB), ff_cold (16) and ff_hot (10), but at ss_cold and ss_hot it leaves the model's best on the parked code, and signoff cannot count it as caught while cal_code fails without it. The planted substrate-tie fault is caught by the own LU.b row and the M1-bias fault by s21.
+Drawing the core cost the technique most of its depth. On the schematic of the same circuit the aux nulls both sidebands at tt with 7.03 dB of depth; on the extracted core the native IM3 turns by about 45 degrees on both sidebands, and that quadrature is out of the aux's reach, so the depth at tt is 0.59 dB. The wiring capacitance is not the cause, and the extracted devices themselves are (IM3 cancellation, The drawn core; design review, C16). The IIP3 row still holds at every corner, and the cancellation has to be realigned to the drawn core's native phase. With the null gone the model's best code at tt moved to 22 while the calibration parks on 28, so cal_code now misses at tt as well as at the ss corners, where there is no null to follow (calibration note). The planted fault "aux channel length doubled" fails cal_code at tt (24 LSB), ff_cold (16) and ff_hot (10), but at ss_cold and ss_hot it leaves the model's best on the parked code, and signoff cannot count it as caught while cal_code fails without it. The planted substrate-tie fault is caught by the own LU.b row, the M1-bias fault by s21, and the SAR polarity fault (a bit kept on the wrong comparator answer) by sar_bench, with 582 failed checks (SAR note, Bench).
 
 ## Run times
 
@@ -71,7 +76,7 @@ The whole design's checks take 24 min 40 s of CI. signoff then plants the three 
 | aux_replica | circuits/aux_replica.spice | vdac ithr rep_en vrep vthr vdd vss |
 | comparator | circuits/comparator.spice | inp inn clk en out vdd vss |
 | sar_io | circuits/sar_io.spice | kit standard-cell buffers between the SAR and the analog blocks |
-| sar | rtl/sar.sv | clk en cmp code[4:0] cmp_clk rep_en done |
+| sar | rtl/sar.sv (testbenches in benches/sar/, flow in flow/sar/) | clk en cmp code[4:0] cmp_clk rep_en done |
 | kayfold_analog | circuits/kayfold_analog.spice | rfin rfout iref en d4..d0 cmp_clk rep_en cmp vdd_rf vss_rf vdd vss |
 | kayfold | circuits/kayfold.spice | rfin rfout iref en clk done code4..code0 vdd vss |
 
@@ -108,14 +113,18 @@ Two commands do all the set-up and work on a fresh machine:
 | `make test` | what CI runs: tables, SAR build, the GDS, the pytest tests, the pending list, then `make signoff`: `signoff run` on signoff/kayfold.toml, with the runs on signoff/lna_core.toml and signoff/aux_replica.toml beside it, whose logs follow its own |
 | `make gds` | the two layouts, from layout/lna_core.py and layout/aux_replica.py |
 | `make png` | the layout pictures in doc/ |
-| `make search` | a plain Icarus run of the SAR against a modelled threshold, for a few thresholds |
+| `make sar_bench` | the SAR's self-checking testbench and reset test in Icarus, as signoff runs them |
+| `make sar_flow` | the SAR through the stock OpenROAD flow and its timing at the slow and fast corners, and the flow's picture in doc/ |
+| `make sweep` | the model's IIP3, gain and NF at every code at the five corners and from -40 to 125 C at tt, on the drawn view, with the code the calibration predicts; writes doc/model_sweep.rst (about 14 minutes on 3 cores), outside CI |
+| `make plots` | the datasheet's curves in doc/, from the sweep and from sparam, noise, whole and a transistor two-tone sweep at tt (about 35 minutes more), outside CI |
+| `make contribution` | the aux's contribution at -40 dBm a tone at tt for the datasheet, outside CI |
 | `make study` | the calibration tracking study, outside CI (about 15 minutes on 8 cores) |
 | `make decompose` | the IM3 decomposition of the core at tt with typical, wcs and bcs passives, for the present core and the first cut, outside CI |
 | `make law` | the reference law study: the model's best code and the calibration path's trip point at the five corners, sf, fs and -40 to 125 C at tt, outside CI (about 40 minutes on 8 cores) |
 | `make law_check` | transistor two-tone sweeps at tt -40 C, tt 125 C and ff_cold that check the law, outside CI (about 20 minutes each) |
 | `make crossings` | each block's shortest bench at sf, fs and the slow-cold, fast-hot-low-supply and crossed-passive corners, outside CI |
 
-CI (`.ci/run`) installs what it uses and then calls `make test`. The Python scripts, measurements, the model and the tests need numpy, scipy (the model's spline and Bessel functions), scikit-rf (a cross-check of Rollett K), pytest, gdstk (the layout scripts) and klayout (the kit's PCells, the rule script and the pictures) from PyPI (requirements.txt). The simulators come with the machine: ngspice 45 with its Icarus co-simulation bridge (d_cosim, ivlng), Icarus Verilog, and the ihp-sg13g2 kit under `PDK_ROOT`.
+CI (`.ci/run`) installs what it uses and then calls `make test`. The Python scripts, measurements, the model and the tests need numpy, scipy (the model's spline and Bessel functions), scikit-rf (a cross-check of Rollett K), pytest, gdstk (the layout scripts) and klayout (the kit's PCells, the rule script and the pictures) from PyPI (requirements.txt). The datasheet's plot script also needs matplotlib. The tools come with the machine: ngspice 45 with its Icarus co-simulation bridge (d_cosim, ivlng), Icarus Verilog, the ihp-sg13g2 kit under `PDK_ROOT`, and for the SAR's flow OpenROAD-flow-scripts under `FLOW_HOME` with OpenROAD, Yosys (with read_slang) and KLayout; `.ci/run` stops when one of them is missing.
 
 ## Sign-off
 
@@ -125,6 +134,9 @@ The project needs `signoff`, the machine's sign-off command, which runs the benc
 
 | Title | File | Content |
 |---|---|---|
+| Datasheet | doc/datasheet.rst | what Kayfold is, pins, operating conditions, every row with its worst corner, margin and source, the calibration, the aux's contribution and the main curves |
+| SAR | doc/sar.rst | the search logic, its testbench and reset test, and its OpenROAD flow |
+| Model sweep over corners and temperature | doc/model_sweep.rst | generated by `make sweep`: the model at every code and corner, and the best and predicted codes over temperature |
 | Design review | doc/design_review.rst | the review of the plan, one row for each failing case, with its fix and the run that covers it |
 | Calibration | doc/calibration.rst | the search, the calibration path, its mismatch, the reference law and where it misses |
 | Crossings | doc/crossings.rst | each block's shortest bench at the corners between the locked ones |
