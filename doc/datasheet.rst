@@ -100,10 +100,9 @@ Electrical characteristics
 Each row is the specification's. Worst is the worst figure over the corners
 the row is judged at, and the margin is its distance from the limit. Every
 figure in this table comes from the sign-off run ``signoff run
-signoff/kayfold.toml`` in ``.ci/run`` on a clean clone of commit 56de20e,
-2026-12-25, except the SAR rows, which come from ``signoff sim
-signoff/kayfold.toml sar_bench`` and ``sar_flow`` on 2026-12-25 (SAR note,
-Bench and Flow).
+signoff/kayfold.toml`` in ``.ci/run`` on a clean clone of commit d13b28f,
+2026-12-25. Its analog figures are the same as those of the run on
+56de20e, before the SAR's rows were added.
 
 .. list-table::
    :header-rows: 1
@@ -366,7 +365,8 @@ and its next rise starts a new search.
 The search at tt on the drawn view: en, done and the five code bits at the
 SAR's output, and the code they make. The MSB is tried at 1.2 us, and the
 code parks on 28. The run is ``signoff sim signoff/kayfold.toml whole
---corner tt --samples 0`` of 2026-12-25 (``make plots``), which gave the
+--corner tt --samples 0`` of 2026-12-25, one of the commands of ``make
+plots``, which gave the
 same calibration time, code, gain and power as the sign-off run. The
 comparator's inputs are not saved by that bench, so they are not shown.
 
@@ -393,7 +393,7 @@ would raise IIP3 without any cancellation, so IIP3 is not used for this.
      - 14.65 dBm
      - 0.59 dB
      - 0.59 and 0.59 dB
-     - iip3 bench at tt, sign-off run of 56de20e
+     - iip3 bench at tt, sign-off run of d13b28f
    * - -40 dBm
      - 28
      - 15.48 dBm
@@ -416,8 +416,9 @@ drawn core).
 Main curves
 -----------
 
-The curves come from ``make sweep`` and ``make plots``, run on 2026-12-25 on
-commit 1182bc5 with this datasheet's benches added but no circuit changed.
+The curves come from the commands of ``make sweep`` and ``make plots``, run
+one by one on 2026-12-25 on commit 1182bc5 with this datasheet's benches
+added but no circuit changed.
 benches/datasheet/plots.py makes them from the run folders, and its
 docstring lists the commands.
 
