@@ -121,7 +121,7 @@ Two commands do all the set-up and work on a fresh machine:
 | `make sar_bench` | the SAR's self-checking testbench and reset test in Icarus, as signoff runs them |
 | `make sar_flow` | the SAR through the stock OpenROAD flow and its timing at the slow and fast corners, and the flow's picture in doc/ |
 | `make sweep` | the model's IIP3, gain and NF at every code at the five corners and from -40 to 125 C at tt, on the drawn view, with the code the calibration predicts; writes doc/model_sweep.rst (about 14 minutes on 3 cores), outside CI |
-| `make plots` | the datasheet's curves in doc/, from the sweep and from sparam, noise, whole and a transistor two-tone sweep at tt (about 35 minutes more), outside CI |
+| `make plots` | the datasheet's curves in doc/, from the sweep and from sparam, noise, whole and a transistor two-tone sweep at tt (about 30 minutes more), outside CI |
 | `make contribution` | the aux's contribution at -40 dBm a tone at tt for the datasheet, outside CI |
 | `make study` | the calibration tracking study, outside CI (about 15 minutes on 8 cores) |
 | `make decompose` | the IM3 decomposition of the core at tt with typical, wcs and bcs passives, for the present core and the first cut, outside CI |
