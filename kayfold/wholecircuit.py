@@ -308,7 +308,8 @@ def twotone_figures(time, signal, pin_dbm, prefix=""):
     return {prefix + name: value for name, value in result.items()}
 
 
-def iip3_at(folder, header, netlist, vdd, code, levels=(-35.0, -30.0), depth=True):
+def iip3_at(folder, header, netlist, vdd, code, levels=(-35.0, -30.0), depth=True, step=TWOTONE_STEP,
+            reltol=TWOTONE_RELTOL):
     """Two-tone figures at the code, the IM3 slope where two levels are given, and the depth.
 
     depth_db is the worse sideband's OIP3 at the code over the worse sideband's OIP3
@@ -321,7 +322,7 @@ def iip3_at(folder, header, netlist, vdd, code, levels=(-35.0, -30.0), depth=Tru
     # the runs at one code share nothing, so they go side by side, one ngspice each
     with ThreadPoolExecutor(len(runs)) as pool:
         done = list(pool.map(lambda run: twotone(folder, header, netlist, vdd, code, run[0], name=run[1],
-                                                 aux_off=run[2]), runs))
+                                                 aux_off=run[2], step=step, reltol=reltol), runs))
 
     records = [(time, signal, TWOTONE_F1, TWOTONE_F2, level) for (time, signal, _), level in zip(done, levels)]
     result = twotone_figures(*records[-1][:2], levels[-1])

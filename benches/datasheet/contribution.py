@@ -2,12 +2,11 @@
 """The aux's contribution at the parked code: OIP3 with the aux against its gate at 0 V, at -40 dBm a tone."""
 
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent.parent))
 
-from kayfold.wholecircuit import BenchError, calibrate, environment, twotone, twotone_figures  # noqa: E402
+from kayfold.wholecircuit import BenchError, calibrate, environment, iip3_at  # noqa: E402
 
 LEVEL_DBM = -40.0
 
@@ -21,15 +20,7 @@ def main():
     code = int(calibrate(folder, header, netlist, vdd, parked=True)["code"])
     print(f"code = {code}")
 
-    runs = [("aux", False), ("aux_off", True)]
-    with ThreadPoolExecutor(len(runs)) as pool:
-        records = list(pool.map(
-            lambda run: twotone(folder, header, netlist, vdd, code, LEVEL_DBM, name=f"twotone_{run[0]}_40",
-                                aux_off=run[1], step=STEP, reltol=RELTOL), runs))
-
-    result = twotone_figures(*records[0][:2], LEVEL_DBM)
-    result |= twotone_figures(*records[1][:2], LEVEL_DBM, prefix="aux_off_")
-    result["depth_db"] = result["oip3_dbm"] - result["aux_off_oip3_dbm"]
+    result = iip3_at(folder, header, netlist, vdd, code, levels=(LEVEL_DBM,), step=STEP, reltol=RELTOL)
     result["depth_low_db"] = result["oip3_low_dbm"] - result["aux_off_oip3_low_dbm"]
     result["depth_high_db"] = result["oip3_high_dbm"] - result["aux_off_oip3_high_dbm"]
     for name, value in result.items():
