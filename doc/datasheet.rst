@@ -101,8 +101,9 @@ Each row is the specification's. Worst is the worst figure over the corners
 the row is judged at, and the margin is its distance from the limit. Every
 figure in this table comes from the sign-off run ``signoff run
 signoff/kayfold.toml`` in ``.ci/run`` on a clean clone of commit d13b28f,
-2026-12-25. Its analog figures are the same as those of the run on
-56de20e, before the SAR's rows were added.
+2026-12-25. The same run on a clean clone of 95df279, the same day, gave
+every figure of the table again. Its analog figures are the same as those
+of the run on 56de20e, before the SAR's rows were added.
 
 .. list-table::
    :header-rows: 1

@@ -19,7 +19,7 @@ Kayfold is a 5.2 GHz folded-cascode low-noise amplifier for the 5 GHz receiver o
 
 ## Results
 
-Every figure below was made by the sign-off run `signoff run signoff/kayfold.toml` inside `.ci/run` in a clean clone on 2026-12-25, on commit d13b28f, at the five locked corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 125 C, slow passives), ff_cold and ff_hot (1.32 V, -40 and 125 C, fast passives). In that run lna_core and aux_replica are their layouts, extracted with capacitance only, and the other blocks are schematics; M1, M2 and the aux use the kit's RF device model (rfmode = 1). The worst corner is named. The Source column says whether a figure comes from the extracted core, the schematic or the model. Every analog figure is the same as in the run on 56de20e, the commit before the SAR's bench and flow were added; the SAR rows are new in this run.
+Every figure below was made by the sign-off run `signoff run signoff/kayfold.toml` inside `.ci/run` in a clean clone on 2026-12-25, on commit d13b28f, and again, with every figure the same, on commit 95df279, at the five locked corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 125 C, slow passives), ff_cold and ff_hot (1.32 V, -40 and 125 C, fast passives). In that run lna_core and aux_replica are their layouts, extracted with capacitance only, and the other blocks are schematics; M1, M2 and the aux use the kit's RF device model (rfmode = 1). The worst corner is named. The Source column says whether a figure comes from the extracted core, the schematic or the model. Every analog figure is the same as in the run on 56de20e, the commit before the SAR's bench and flow were added; the SAR rows are new in this run.
 
 | Row | Limit | Worst | At | Best corner | Source | Status |
 |---|---|---|---|---|---|---|
@@ -54,21 +54,21 @@ Drawing the core cost the technique most of its depth. On the schematic of the s
 
 | Run | Time | Source |
 |---|---|---|
-| One whole-circuit run on the extracted core and replica, with the KLU solver: calibration and the tone's gain window | 378 to 497 s of ngspice analysis time, with eight or more runs sharing 8 cores | the whole bench's analysis_s at the five corners in the sign-off run of 2026-12-25 on d13b28f (350 to 399 s on 56de20e) |
-| The same to the parked code only, at a mismatch seed | 228 to 363 s | the same run, at every seed (187 to 298 s on 56de20e) |
+| One whole-circuit run on the extracted core and replica, with the KLU solver: calibration and the tone's gain window | 381 to 396 s of ngspice analysis time, with eight or more runs sharing 8 cores | the whole bench's analysis_s at the five corners in the sign-off run of 2026-12-25 on 95df279 (378 to 497 s on d13b28f, 350 to 399 s on 56de20e) |
+| The same to the parked code only, at a mismatch seed | 186 to 280 s | the same run, at every seed (228 to 363 s on d13b28f, 187 to 298 s on 56de20e) |
 | The model's fit at tt on the extracted core, on one thread | 56 s of CPU without the coils (as the whole bench runs it) and 60 s with them (as the model bench runs it), against 480 s before | the fit of 56de20e on an idle machine and the fit deck of 038e119 beside five other runs, on the same netlist, 2026-12-25 (note on IM3 cancellation, The fit's cost) |
 | One two-tone run of kayfold_analog at 1 ps on the RF model | about 2 min on one thread on the schematic, about 6 min on the extracted core | iip3 bench at tt, 2026-12-24, on each |
 | The iip3 bench at tt: calibration to the parked code, then its three two-tone runs side by side | 7 min 42 s wall, 15 min of CPU | `signoff sim signoff/kayfold.toml iip3 --corner tt --samples 0`, 2026-12-25, on 0671a71 |
-| Model bench at tt: calibration and fit side by side, then one two-tone run | 488 s wall (356 s on 56de20e), against 24 min 35 s before the fit was cut | the model bench's run time in the sign-off run of 2026-12-25 on d13b28f; before, `signoff sim signoff/kayfold.toml model --corner tt` on 038e119 |
-| CI, `.ci/run` in a clean clone, the three sign-off runs included | 49 min 3 s wall, 249 min of CPU (244 user, 5 system), on 8 cores; the whole design's checks 30 min 27 s, the planted faults' reruns 18 min 13 s | `time bash .ci/run` with an empty HOME, 2026-12-25, on commit d13b28f; SIGNOFF PASS lna_core and aux_replica, SIGNOFF OPEN kayfold, exit 0, 353 pytest tests passed. On 56de20e, before the SAR's bench, flow and fault, it took 37 min 32 s wall and 200 min of CPU (checks 24 min 40 s, faults 12 min 32 s) |
-| The SAR's flow bench: the stock OpenROAD flow to its final stage on two cores, then one timing session for each corner | 111 s wall, the flow 1.8 min of it | sar_flow in the sign-off run of 2026-12-25 on d13b28f; 68.8 s alone (`signoff sim signoff/kayfold.toml sar_flow --corner tt --samples 0 -j 2`, 2026-12-25) |
+| Model bench at tt: calibration and fit side by side, then one two-tone run | 361 s wall (488 s on d13b28f, 356 s on 56de20e), against 24 min 35 s before the fit was cut | the model bench's run time in the sign-off run of 2026-12-25 on 95df279, from its run folder's first and last file times; before, `signoff sim signoff/kayfold.toml model --corner tt` on 038e119 |
+| CI, `.ci/run` in a clean clone, the three sign-off runs included | 37 min 37 s wall, 198 min of CPU (194 user, 4 system), on 8 cores; the whole design's checks 25 min 6 s, the planted faults' reruns 12 min 4 s | `time bash .ci/run` with an empty HOME, 2026-12-25, on commit 95df279; SIGNOFF PASS lna_core and aux_replica, SIGNOFF OPEN kayfold, exit 0, 353 pytest tests passed. On d13b28f, with the same benches, it took 49 min 3 s wall and 249 min of CPU (checks 30 min 27 s, faults 18 min 13 s); on 56de20e, before the SAR's bench, flow and fault, 37 min 32 s wall and 200 min of CPU (checks 24 min 40 s, faults 12 min 32 s) |
+| The SAR's flow bench: the stock OpenROAD flow to its final stage on two cores, then one timing session for each corner | 80 s wall, the flow 1.3 min of it (111 s and 1.8 min on d13b28f) | sar_flow in the sign-off run of 2026-12-25 on 95df279, from its run folder's first and last file times; 68.8 s alone (`signoff sim signoff/kayfold.toml sar_flow --corner tt --samples 0 -j 2`, 2026-12-25) |
 | The SAR's testbench and reset test in Icarus | about 1 s | sar_bench in the same run |
 | `make sweep`: the model's fit with coils at 17 conditions, then the trip points, on 3 cores | 457 s and 373 s wall | the sweep's runs of 2026-12-25 (Model sweep over corners and temperature) |
 | Transistor two-tone sweep of 15 codes at tt on the drawn view, three workers | 22 min 51 s wall | `SWEEP_WORKERS=3 signoff sim -j 1 --out build/sweep/twotone --corner tt benches/sweep/sweep.toml twotone`, 2026-12-25 |
 | The aux's contribution at -40 dBm at tt: calibration, then two two-tone runs at 0.5 ps and reltol 1e-6 side by side | about 11 min wall | `make contribution`'s command, 2026-12-25 |
 | Transistor two-tone sweep over 32 codes at tt | about 30 min wall with four workers | `STUDY_WORKERS=4 signoff sim benches/study/study.toml study --corner tt_27`, 2026-12-24 |
 
-The whole design's checks take 30 min 27 s of CI. signoff then plants the four faults, each in a copy on two of the 8 cores, and the aux-length fault reruns the whole bench at the five corners, calibration and fit, which takes 18 min 13 s. In the same run every analog bench took longer than on 56de20e (the whole bench's analysis took up to 497 s at a corner, against at most 399 s), with the same figures; the SAR's flow adds two cores for about two minutes, and we have not found what else made the difference. The drawn blocks' sign-off runs go beside the whole design's. Each whole run fits the model beside its calibration transient, and at a mismatch seed, where its rows read only the calibration time and the code, it ends once the code is parked. The iip3 bench takes the IM3 slope (-35 against -30 dBm), which no row judges, at tt only; at the other corners it runs -30 dBm and the aux's gate at 0 V.
+The whole design's checks take 25 min 6 s of CI (run on 95df279). signoff then plants the four faults, each in a copy on two of the 8 cores, and the aux-length fault reruns the whole bench at the five corners, calibration and fit, which takes 12 min 4 s. In the run on d13b28f every analog bench took longer (the whole bench's analysis up to 497 s at a corner, against at most 396 s on 95df279 and 399 s on 56de20e), with the same figures; the benches did not change between d13b28f and 95df279, the slower run was not reproduced, and its cause was not found. The drawn blocks' sign-off runs go beside the whole design's. Each whole run fits the model beside its calibration transient, and at a mismatch seed, where its rows read only the calibration time and the code, it ends once the code is parked. The iip3 bench takes the IM3 slope (-35 against -30 dBm), which no row judges, at tt only; at the other corners it runs -30 dBm and the aux's gate at 0 V.
 
 ## Blocks
 
