@@ -11,6 +11,7 @@ The inputs are made by these commands (the Makefile's sweep and plots targets):
 """
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -107,9 +108,7 @@ def read_twotone(folder):
     log = folder / "command.log"
     if not log.is_file():
         raise PlotError(f"{log} is missing")
-    codes = sorted(int(code) for code in
-                   {line.split()[0][len("iip3_code"):] for line in log.read_text().splitlines()
-                    if line.startswith("iip3_code") and line.split()[0][len("iip3_code"):].isdigit()})
+    codes = sorted({int(code) for code in re.findall(r"^iip3_code(\d+)(?:\s|$)", log.read_text(), re.M)})
     if not codes:
         raise PlotError(f"{log} holds no iip3_code figures")
     found = figures(log, [f"iip3_code{code}" for code in codes] + ["best_code", "iip3_best_dbm"])
