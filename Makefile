@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/kayfold.toml
 DRAWN := lna_core aux_replica
 
-.PHONY: all whole tables rtl gds png sar_bench sar_flow pytest signoff test sweep plots contribution study decompose law law_check seed_check branch crossings clean
+.PHONY: all whole tables rtl gds drawn png sar_bench sar_flow pytest signoff test sweep plots contribution study decompose law law_check seed_check branch crossings clean
 
 all: whole
 
@@ -35,10 +35,18 @@ gds: $(DRAWN:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.py layout/kit.py
 	$(PYTHON) $<
 
+# the core's drawn view: signoff's extraction with its RF fingers regrouped into the drawn
+# PCells, which the sign-off and every bench simulate (signoff/lna_core.toml, extracted)
+drawn: build/drawn/lna_core.spice
+
+build/drawn/lna_core.spice: build/gds/lna_core.gds circuits/lna_core.spice kayfold/drawn.py layout/extract.toml
+	$(SIGNOFF) extract layout/extract.toml lna_core
+	$(PYTHON) -m kayfold.drawn build/extracted/lna_core.spice circuits/lna_core.spice lna_core $@
+
 png: gds
 	for cell in $(DRAWN); do $(PYTHON) layout/png.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
-whole: tables rtl gds
+whole: tables rtl drawn
 	$(SIGNOFF) sim $(CONFIG) whole --corner tt
 
 pytest:
@@ -46,7 +54,7 @@ pytest:
 
 # The drawn blocks' runs are short and go beside the whole design's, whose planted
 # faults leave most cores idle at its end; each prints its log once it is done.
-signoff: tables rtl gds
+signoff: tables rtl drawn
 	mkdir -p build/logs
 	status=0; \
 	for cell in $(DRAWN); do ($(SIGNOFF) run signoff/$$cell.toml > build/logs/$$cell.log 2>&1; echo $$? > build/logs/$$cell.status) & done; \
@@ -56,14 +64,14 @@ signoff: tables rtl gds
 	  [ "$$(cat build/logs/$$cell.status)" = 0 ] || status=1; done; \
 	exit $$status
 
-test: tables rtl gds pytest
+test: tables rtl drawn pytest
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 	$(MAKE) signoff
 
 # the model's code and temperature sweep on the drawn view, and its record doc/model_sweep.rst;
 # a failed condition is written into the record before the target fails
-sweep: gds
+sweep: drawn
 	status=0; \
 	$(SIGNOFF) sim -j 3 --out build/sweep/model benches/sweep/sweep.toml model || status=1; \
 	$(SIGNOFF) sim -j 3 --out build/sweep/trip benches/sweep/sweep.toml trip || status=1; \
@@ -82,7 +90,7 @@ plots: sweep rtl
 	exit $$status
 
 # the aux's contribution at -40 dBm a tone for the datasheet, at tt
-contribution: gds rtl
+contribution: drawn rtl
 	$(SIGNOFF) sim -j 1 --out build/datasheet/contribution_tt --corner tt --samples 0 benches/datasheet/contribution.toml contribution
 
 study: rtl

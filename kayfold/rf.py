@@ -365,7 +365,7 @@ def main(argv=None):
     try:
         if args.command == "codes":
             for cell in args.drawn:
-                drawn.require_extracted(Path(args.folder) / "cells.spice", cell)
+                drawn.require_drawn(Path(args.folder) / "cells.spice", cell)
             for name, value in code_figures(args.folder, args.codes, args.kind).items():
                 _print(name, value)
         elif args.command == "sparam":

@@ -67,7 +67,7 @@ def corner_folders(out, bench):
 
 def require_drawn(folder):
     try:
-        drawn.require_extracted(folder / "cells.spice", "lna_core")
+        drawn.require_drawn(folder / "cells.spice", "lna_core")
     except NetlistError as error:
         raise PlotError(str(error)) from error
 

@@ -55,7 +55,7 @@ def main():
         raise BenchError("not run by signoff: SIGNOFF_TEMP unset")
 
     # refuse a --schematic run, whose fit would look just as plausible
-    drawn.require_extracted(folder / "cells.spice", "lna_core")
+    drawn.require_drawn(folder / "cells.spice", "lna_core")
 
     fit = run_fit(folder / "fit", header, netlist, vdd, noise=True)
     result = figures_of(model.evaluate(fit, float(os.environ["SIGNOFF_TEMP"])))

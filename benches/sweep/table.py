@@ -82,7 +82,7 @@ def read_run(folder, log_name, names):
         raise TableError(first_error(log) or str(error)) from error
     for cell in DRAWN:
         try:
-            drawn.require_extracted(folder / "cells.spice", cell)
+            (drawn.require_drawn if cell == "lna_core" else drawn.require_extracted)(folder / "cells.spice", cell)
         except NetlistError as error:
             raise TableError(str(error)) from error
     return figures
