@@ -37,7 +37,7 @@ build/gds/%.gds: layout/%.py layout/kit.py
 
 # the core's drawn view: signoff's extraction with its RF fingers regrouped into the drawn
 # PCells, which the sign-off and every bench simulate (signoff/lna_core.toml, extracted)
-drawn: build/drawn/lna_core.spice
+drawn: gds build/drawn/lna_core.spice
 
 build/drawn/lna_core.spice: build/gds/lna_core.gds circuits/lna_core.spice kayfold/drawn.py layout/extract.toml
 	$(SIGNOFF) extract layout/extract.toml lna_core
