@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Kayfold model bench: the model at every code against the transistor two-tone at the parked code."""
+"""Kayfold model bench: the model at every code against the transistor two-tone at the parked and the best code."""
 
 import math
+import numbers
 import os
 import re
 import sys
@@ -290,6 +291,66 @@ def run_fit(folder, header, netlist, vdd, codes=CODES, noise=True):
     return model.read_fit(folder, codes, **circuit)
 
 
+def transistor_runs(folder, header, netlist, vdd, codes):
+    """The transistor two-tone at each code, once a code, side by side with one ngspice each."""
+    codes = sorted(set(codes))
+    with ThreadPoolExecutor(len(codes)) as pool:
+        done = pool.map(lambda code: iip3_at(folder, header, netlist, vdd, code, levels=(model.TONE_DBM,),
+                                             depth=False), codes)
+        return dict(zip(codes, done))
+
+
+def _finite(name, value):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise BenchError(f"{name} is {value!r}")
+    return value
+
+
+def _transistor(runs, code, name):
+    if code not in runs:
+        raise BenchError(f"no transistor two-tone at code {code}")
+    if name not in runs[code]:
+        raise BenchError(f"the two-tone at code {code} has no {name}")
+    return _finite(f"{name} at code {code}", runs[code][name])
+
+
+def agreement(figures, code, runs):
+    """The bench's figures: the model against the transistor two-tone at the parked code and at the model's best.
+
+    runs maps a code to its two-tone figures, and holds one run where the two codes are the same.
+    """
+    rows = figures["codes"]
+    best = figures["best_code"]
+    for name, index in (("parked", code), ("best", best)):
+        if index not in rows:
+            raise BenchError(f"the model has no code {index} ({name})")
+    parked, optimum = rows[code], rows[best]
+    result = {
+        "code": code,
+        "model_iip3_dbm": parked["iip3_dbm"],
+        "best_code": best,
+        "iip3_maxima": figures["iip3_maxima"],
+        "iip3_error_db": abs(parked["iip3_dbm"] - _transistor(runs, code, "iip3_dbm")),
+        "transistor_iip3_dbm": _transistor(runs, code, "iip3_dbm"),
+        "model_gain_db": parked["gain_db"],
+        "model_nf_db": parked["nf_db"],
+        "model_iip3_low_dbm": parked["iip3_low_dbm"],
+        "model_iip3_high_dbm": parked["iip3_high_dbm"],
+        "model_bessel_iip3_dbm": parked["iip3_bessel_dbm"],
+        "transistor_iip3_low_dbm": _transistor(runs, code, "iip3_low_dbm"),
+        "transistor_iip3_high_dbm": _transistor(runs, code, "iip3_high_dbm"),
+        "network_check_db": figures["network_check_db"],
+        "best_model_iip3_dbm": optimum["iip3_dbm"],
+        "best_transistor_iip3_dbm": _transistor(runs, best, "iip3_dbm"),
+        "best_transistor_iip3_low_dbm": _transistor(runs, best, "iip3_low_dbm"),
+        "best_transistor_iip3_high_dbm": _transistor(runs, best, "iip3_high_dbm"),
+        "best_iip3_error_db": abs(optimum["iip3_dbm"] - _transistor(runs, best, "iip3_dbm")),
+    }
+    for name, value in result.items():
+        _finite(name, value)
+    return result
+
+
 def main():
     started = time.time()
     folder, header, netlist, vdd = environment()
@@ -301,28 +362,9 @@ def main():
         fitting = pool.submit(run_fit, folder / "fit", header, netlist, vdd)
         code, fit = int(calibration.result()["code"]), fitting.result()
     figures = model.evaluate(fit, float(os.environ["SIGNOFF_TEMP"]))
-    transistor = iip3_at(folder, header, netlist, vdd, code, levels=(model.TONE_DBM,), depth=False)
+    runs = transistor_runs(folder, header, netlist, vdd, (code, figures["best_code"]))
 
-    parked = figures["codes"][code]
-    result = {
-        "code": code,
-        "model_iip3_dbm": parked["iip3_dbm"],
-        "best_code": figures["best_code"],
-        "iip3_maxima": figures["iip3_maxima"],
-        "iip3_error_db": abs(parked["iip3_dbm"] - transistor["iip3_dbm"]),
-        "transistor_iip3_dbm": transistor["iip3_dbm"],
-        "model_gain_db": parked["gain_db"],
-        "model_nf_db": parked["nf_db"],
-        "model_iip3_low_dbm": parked["iip3_low_dbm"],
-        "model_iip3_high_dbm": parked["iip3_high_dbm"],
-        "model_bessel_iip3_dbm": parked["iip3_bessel_dbm"],
-        "transistor_iip3_low_dbm": transistor["iip3_low_dbm"],
-        "transistor_iip3_high_dbm": transistor["iip3_high_dbm"],
-        "network_check_db": figures["network_check_db"],
-    }
-    for name, value in result.items():
-        if not math.isfinite(value):
-            raise BenchError(f"{name} is {value}")
+    for name, value in agreement(figures, code, runs).items():
         print(f"{name} = {value:.6g}")
     for index, row in sorted(figures["codes"].items()):
         print(f"# code {index}: vg {row['aux_gate_v']:.4f} V, aux {row['aux_current_ua']:.2f} uA, "

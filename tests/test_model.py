@@ -1,6 +1,7 @@
 import importlib.util
 import math
 import shutil
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -427,3 +428,96 @@ def test_probe_copy_refuses_a_circuit_without_coils():
         module.probe_copy(text)
     with pytest.raises(module.FitDeckError, match="lna_core"):
         module.probe_core(text)
+
+
+# figures at the parked and the best code
+
+def model_figures(best=22):
+    rows = {}
+    for code, iip3 in ((22, 5.10), (28, 3.52)):
+        rows[code] = {"iip3_dbm": iip3, "iip3_low_dbm": iip3 + 0.4, "iip3_high_dbm": iip3, "iip3_bessel_dbm": iip3 - 1,
+                      "gain_db": 18.0, "nf_db": 2.1}
+    return {"codes": rows, "best_code": best, "iip3_maxima": 1, "network_check_db": 0.05}
+
+
+def two_tone_run(iip3, spread):
+    return {"iip3_dbm": iip3, "iip3_low_dbm": iip3 + spread, "iip3_high_dbm": iip3, "gain_db": 17.5}
+
+
+def test_agreement_reads_each_code_from_its_own_run():
+    runs = {28: two_tone_run(2.82, 0.3), 22: two_tone_run(6.35, 0.9)}
+    result = bench().agreement(model_figures(), 28, runs)
+    assert result["code"] == 28 and result["best_code"] == 22
+    assert result["model_iip3_dbm"] == 3.52 and result["transistor_iip3_dbm"] == 2.82
+    assert result["iip3_error_db"] == pytest.approx(0.70, abs=1e-9)
+    assert result["transistor_iip3_low_dbm"] == pytest.approx(3.12)
+    # the model sits below the transistors here, above them at the parked code
+    assert result["best_model_iip3_dbm"] == 5.10 and result["best_transistor_iip3_dbm"] == 6.35
+    assert result["best_iip3_error_db"] == pytest.approx(1.25, abs=1e-9)
+    assert result["best_transistor_iip3_low_dbm"] == pytest.approx(7.25)
+    assert result["best_transistor_iip3_high_dbm"] == 6.35
+
+
+def test_agreement_error_is_the_same_either_way_round():
+    forward = bench().agreement(model_figures(), 28, {28: two_tone_run(2.82, 0.3), 22: two_tone_run(6.35, 0.9)})
+    swapped = model_figures()
+    swapped["codes"][28]["iip3_dbm"], swapped["codes"][22]["iip3_dbm"] = 2.82, 6.35
+    backward = bench().agreement(swapped, 28, {28: two_tone_run(3.52, 0.3), 22: two_tone_run(5.10, 0.9)})
+    assert backward["iip3_error_db"] == pytest.approx(forward["iip3_error_db"], abs=1e-9)
+    assert backward["best_iip3_error_db"] == pytest.approx(forward["best_iip3_error_db"], abs=1e-9)
+
+
+def test_agreement_at_the_best_code_reuses_the_parked_run():
+    result = bench().agreement(model_figures(best=28), 28, {28: two_tone_run(2.82, 0.3)})
+    assert result["best_code"] == 28
+    for name in ("model_iip3_dbm", "transistor_iip3_dbm", "transistor_iip3_low_dbm", "transistor_iip3_high_dbm",
+                 "iip3_error_db"):
+        assert result["best_" + name] == result[name]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no best run", "no transistor two-tone at code 22"),
+    ("no parked run", "no transistor two-tone at code 28"),
+    ("no sideband", "no iip3_low_dbm"),
+    ("garbled", "iip3_dbm at code 22 is '6.3.5'"),
+    ("nan", "best_model_iip3_dbm is nan"),
+    ("no model code", "the model has no code 28"),
+])
+def test_agreement_refuses_a_missing_or_garbled_run(case, message):
+    runs = {28: two_tone_run(2.82, 0.3), 22: two_tone_run(6.35, 0.9)}
+    figures = model_figures()
+    if case == "no best run":
+        del runs[22]
+    elif case == "no parked run":
+        del runs[28]
+    elif case == "no sideband":
+        del runs[22]["iip3_low_dbm"]
+    elif case == "garbled":
+        runs[22]["iip3_dbm"] = "6.3.5"
+    elif case == "nan":
+        figures["codes"][22]["iip3_dbm"] = math.nan
+    else:
+        del figures["codes"][28]
+    module = bench()
+    with pytest.raises(module.BenchError, match=message):
+        module.agreement(figures, 28, runs)
+
+
+def test_transistor_runs_go_side_by_side_once_a_code(monkeypatch):
+    module = bench()
+    calls, meeting = [], threading.Barrier(2, timeout=5)
+
+    def fake(folder, header, netlist, vdd, code, levels, depth):
+        calls.append((code, levels, depth))
+        meeting.wait()
+        return two_tone_run(float(code), 0.0)
+
+    monkeypatch.setattr(module, "iip3_at", fake)
+    runs = module.transistor_runs("folder", "header", "netlist", 1.2, (28, 22))
+    assert sorted(calls) == [(22, (model.TONE_DBM,), False), (28, (model.TONE_DBM,), False)]
+    assert runs[22]["iip3_dbm"] == 22.0 and runs[28]["iip3_dbm"] == 28.0
+
+    calls.clear()
+    meeting = threading.Barrier(1)
+    runs = module.transistor_runs("folder", "header", "netlist", 1.2, (28, 28))
+    assert calls == [(28, (model.TONE_DBM,), False)] and list(runs) == [28]
