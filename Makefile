@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/kayfold.toml
 DRAWN := lna_core aux_replica
 
-.PHONY: all whole tables rtl gds drawn png sar_bench sar_flow pytest signoff test sweep plots contribution study decompose law law_check seed_check branch crossings clean
+.PHONY: all whole tables rtl gds drawn png sar_bench sar_flow pytest signoff test sweep plots contribution study decompose law law_check seed_check branch crossings sensitivity clean
 
 all: whole
 
@@ -92,6 +92,11 @@ plots: sweep rtl
 # the aux's contribution at -40 dBm a tone for the datasheet, at tt
 contribution: drawn rtl
 	$(SIGNOFF) sim -j 1 --out build/datasheet/contribution_tt --corner tt --samples 0 benches/datasheet/contribution.toml contribution
+
+# the depth at one held code against the drawn core's parasitics and its Ct, Cc and Rs, at tt
+sensitivity: gds drawn
+	SENSITIVITY_WORKERS=2 $(SIGNOFF) sim -j 1 --out build/sensitivity --corner tt --samples 0 benches/sensitivity/sensitivity.toml sensitivity
+	$(PYTHON) benches/sensitivity/table.py
 
 study: rtl
 	$(SIGNOFF) sim benches/study/study.toml study
