@@ -33,7 +33,7 @@ PART_FACTORS = (0.9, 1.1)
 
 # Ct, Cc and Rs by their nets and model, since the extraction renames them. Each is scaled by the
 # instance multiplier m, which multiplies every element of the kit's subcircuit: the MIM's C by m
-# and the rppd's R by 1/m, both exactly (an ngspice check at tt gave 0.9000 and 1.1000). A
+# and the rppd's R by 1/m, both exactly (in ngspice at tt, 0.9000 and 1.1000). A
 # scaled area or length would miss, through the MIM's perimeter term and the rppd's end resistance.
 PARTS = {
     "ct": ("cap_cmim", ("x", "trap"), 1),
