@@ -102,8 +102,9 @@ study: rtl
 	$(SIGNOFF) sim benches/study/study.toml study
 	$(PYTHON) benches/study/table.py
 
-decompose: rtl
-	$(SIGNOFF) sim -j 1 benches/decompose/decompose.toml decompose
+# the native IM3 of the drawn core split into its parts, one corner on each of three cores
+decompose: drawn
+	$(SIGNOFF) sim -j 3 benches/decompose/decompose.toml decompose
 	$(PYTHON) benches/decompose/table.py
 
 # the reference law: the model's best code and the trip point at every condition of law.toml

@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
-"""Kayfold's native IM3 split into M1, the output side and the aux, on the current core and the first cut."""
+"""Kayfold's native IM3 split into M1, the output side, their 2f interaction and the aux, on the drawn core."""
 
 import math
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,24 +12,26 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 
-from kayfold import rf  # noqa: E402
+from kayfold import drawn, rf  # noqa: E402
 from kayfold.ngspice import run  # noqa: E402
 from kayfold.wholecircuit import SOURCE_OHM, environment, tone_volts  # noqa: E402
 
-FIRST_CUT = "7465710"
 F1 = 5.2e9
 F2 = 5.3e9
 LEVEL_DBM = -30.0
 STEP = 1e-12
+RELTOL = 1e-4
 SETTLE = 6e-9
 X_GROUND_F = 10e-9
-WORKERS = 2
+WORKERS = int(os.environ.get("DECOMPOSE_WORKERS", "1"))
 
-# aux gate voltages: the current aux's weak-inversion range, and the first cut's aux on y
-AUX_VOLTS = {
-    "current": (0.26, 0.28, 0.29, 0.30, 0.31, 0.32),
-    "first_cut": (0.40, 0.55, 0.70),
-}
+# aux gate voltages, past the DAC window's top of 0.32 V
+AUX_VOLTS = (0.26, 0.28, 0.30, 0.32, 0.34, 0.36, 0.38)
+
+# the native IM3's turn with 20 fF on each RF net, at tt only
+LOAD_F = 20e-15
+LOADED_NETS = ("g", "x", "y")
+LOAD_CORNER = "tt"
 
 DROPPED_CELLS = ("aux_dac", "aux_replica", "comparator")
 
@@ -130,7 +131,10 @@ def core_variant(header, body, variant):
     return lines
 
 
-# one circuit, current or first cut
+# the analog top around the core
+
+PASSIVE_CELLS = ("cparasitic", "wire_loads")
+
 
 class Circuit:
     def __init__(self, label, netlists):
@@ -147,8 +151,11 @@ class Circuit:
     def name(self, part):
         return f"{self.label}_{part}"
 
-    def top(self, variant):
-        """The analog top with the DAC, replica and comparator left out; the aux gate and x are ports."""
+    def top(self, variant, load=None):
+        """The analog top with the DAC, replica and comparator left out; the aux gate and x are ports.
+
+        With load, a wire load of LOAD_F goes from that net to vss.
+        """
         cells = {"coil": self.name("coil"), "lna_bias": self.name("bias"),
                  "lna_core": self.name(f"core_{variant}")}
         body, aux_node, x_node = [], None, None
@@ -166,22 +173,31 @@ class Circuit:
         if aux_node is None:
             raise DecomposeError(f"{self.label}: kayfold_analog has no lna_core")
 
-        # wire loads left on nets that only the dropped blocks used
-        used = {}
+        # nets that a remaining block still uses
+        live = set()
+        for line in body:
+            if line[0].lower() == "x" and instance(line)[2].lower() not in PASSIVE_CELLS:
+                live.update(node.lower() for node in instance(line)[1])
+        live.update(("vss", "0"))
+
+        # wire loads on the dropped blocks' nets go, and wire_loads ties those nets to vss, since
+        # they would float
+        kept = []
         for line in body:
             if line[0].lower() == "x":
-                for node in instance(line)[1]:
-                    used[node] = used.get(node, 0) + 1
-        body = [line for line in body if not (
-            line[0].lower() == "x" and instance(line)[2].lower() == "cparasitic"
-            and any(used[node] == 1 for node in instance(line)[1] if node.lower() not in ("vss", "0")))]
-
-        # the replica's share of wire_loads goes to vss, since its nets would float
-        for index, line in enumerate(body):
-            if line[0].lower() == "x" and instance(line)[2].lower() == "wire_loads":
                 name, nodes, cell, params = instance(line)
-                nodes = ["vss" if used[node] == 1 else node for node in nodes]
-                body[index] = write_instance(name, nodes, cell, params)
+                if cell.lower() == "cparasitic" and any(node.lower() not in live for node in nodes):
+                    continue
+                if cell.lower() == "wire_loads":
+                    nodes = [node if node.lower() in live else "vss" for node in nodes]
+                    line = write_instance(name, nodes, cell, params)
+            kept.append(line)
+        body = kept
+
+        if load is not None:
+            if load.lower() not in live:
+                raise DecomposeError(f"{self.label}: kayfold_analog has no net {load} for the load")
+            body.append(f"XCload {load} vss cparasitic c={LOAD_F:g}")
 
         outer = ports(self.analog[0])
         for needed in ("rfin", "rfout", "iref", "en", "vdd_rf", "vss_rf", "vdd", "vss"):
@@ -191,34 +207,25 @@ class Circuit:
                   "vdd_rf", "vss_rf", "vdd", "vss", *parameters(self.analog[0])]
         return renamed(header, body, self.name(f"top_{variant}"), cells)
 
-    def cells(self, variant):
+    def cells(self, variant, load=None):
         core = core_variant(*self.core, "output_side" if variant == "output_side" else "measured")
         texts = [
             renamed(self.coil[0], self.coil[1], self.name("coil"), {}),
             renamed(self.bias[0], self.bias[1], self.name("bias"), {}),
             renamed(self.core[0], core, self.name(f"core_{variant}"), {}),
-            self.top(variant),
+            self.top(variant, load),
         ]
         return "\n\n".join(texts) + "\n"
 
 
-def current_circuit(netlist):
+def drawn_circuit(netlist):
+    """The core, bias and coils as signoff passes them, in kayfold_analog; lna_core must be the drawn view."""
+    drawn.require_drawn(netlist, "lna_core")
     text = Path(netlist).read_text()
-    return Circuit("current", {
+    return Circuit("drawn", {
         "lna_core": text, "lna_bias": text, "coil": text,
         "kayfold_analog": (ROOT / "circuits" / "kayfold_analog.spice").read_text(),
     })
-
-
-def first_cut_circuit():
-    texts = {}
-    for cell in ("lna_core", "lna_bias", "coil", "kayfold_analog"):
-        result = subprocess.run(["git", "show", f"{FIRST_CUT}:circuits/{cell}.spice"], cwd=ROOT,
-                                capture_output=True, text=True)
-        if result.returncode != 0:
-            raise DecomposeError(f"git show {FIRST_CUT}:circuits/{cell}.spice: {result.stderr.strip()}")
-        texts[cell] = result.stdout
-    return Circuit("first_cut", texts)
 
 
 # decks
@@ -242,7 +249,7 @@ Xdut rfin rfout iref en vaux x vdd 0 vdd 0 {top}
 {extra}
 .control
 set num_threads=1
-option method=gear reltol=1e-5
+option method=gear reltol={reltol} klu
 set wr_vecnames
 set wr_singlescale
 op
@@ -265,17 +272,20 @@ rusage totiter
 """
 
 
-def deck(circuit, variant, name, header, netlist, vdd, vaux=0.0, extra="", transient=True, transfer=False):
+def deck(circuit, variant, name, header, netlist, vdd, vaux=0.0, extra="", transient=True, transfer=False,
+         load=None):
     analyses = ""
     if transfer:
         analyses += TRANSFER.format(low=2 * F1 - F2, high=2 * F2 - F1, name=name)
         extra += "\nIac x 0 dc 0 ac 1"
     if transient:
         analyses += TRANSIENT.format(step=STEP, stop=SETTLE + rf.common_period(F1, F2), name=name)
+    title = f"Kayfold IM3 decomposition: {circuit.label}, {variant}"
+    if load is not None:
+        title += f", {LOAD_F * 1e15:g} fF on {load}"
     return DECK.format(
-        title=f"Kayfold IM3 decomposition: {circuit.label}, {variant}",
-        header=header, netlist=netlist, cells=circuit.cells(variant), vdd=vdd, vaux=vaux,
-        amplitude=tone_volts(LEVEL_DBM), f1=F1, f2=F2, source_ohm=SOURCE_OHM,
+        title=title, header=header, netlist=netlist, cells=circuit.cells(variant, load), vdd=vdd, vaux=vaux,
+        amplitude=tone_volts(LEVEL_DBM), f1=F1, f2=F2, source_ohm=SOURCE_OHM, reltol=RELTOL,
         top=circuit.name(f"top_{variant}"), extra=extra, analyses=analyses,
     )
 
@@ -300,6 +310,18 @@ def record(folder, name):
     return time, {key: np.real(value) for key, value in vectors.items()}
 
 
+def intercepts(c_low, c_high, tone_ratio):
+    """Each sideband's OIP3 from its c, beside output tones whose amplitudes stand at |f1| / |f2|."""
+    for side, value in (("lower", c_low), ("upper", c_high)):
+        if not (np.isfinite(value) and value != 0):
+            raise DecomposeError(f"no IM3 on the {side} sideband")
+    if not (np.isfinite(tone_ratio) and tone_ratio > 0):
+        raise DecomposeError(f"tone ratio {tone_ratio}")
+    low = 10 * math.log10(tone_ratio / (abs(c_low) * 2 * SOURCE_OHM * 1e-3))
+    high = 10 * math.log10(1 / (tone_ratio * abs(c_high) * 2 * SOURCE_OHM * 1e-3))
+    return {"oip3_low_dbm": low, "oip3_high_dbm": high, "oip3_dbm": min(low, high)}
+
+
 def output_figures(phasor):
     """c per sideband, OIP3 per sideband and gain from output phasors at f1, f2, low and high."""
     for key, value in phasor.items():
@@ -317,15 +339,29 @@ def output_figures(phasor):
         "c_low": phasor["low"] / (phasor["f1"] ** 2 * phasor["f2"].conjugate()),
         "c_high": phasor["high"] / (phasor["f2"] ** 2 * phasor["f1"].conjugate()),
         "oip3_low_dbm": low, "oip3_high_dbm": high, "oip3_dbm": min(low, high), "gain_db": float(gain),
+        "tone_ratio": abs(phasor["f1"]) / abs(phasor["f2"]),
     }
 
 
 def record_figures(time, signal):
-    coefficients = rf.im3_coefficients(time, signal, F1, F2)
-    result = dict(coefficients)
-    result.update(rf.oip3_dbm(time, signal, F1, F2, SOURCE_OHM))
-    result["gain_db"] = output_figures(rf.tone_phasors(time, signal, F1, F2))["gain_db"]
-    return result
+    return output_figures(rf.tone_phasors(time, signal, F1, F2))
+
+
+def interaction(native, m1_alone, output_side):
+    """What the native IM3 holds beyond M1 alone and the output side: M1 against x's 2f and beat swing."""
+    c = {side: native[side] - m1_alone[side] - output_side[side] for side in ("c_low", "c_high")}
+    return dict(c, **intercepts(c["c_low"], c["c_high"], native["tone_ratio"]))
+
+
+def phase_deg(value):
+    if not (np.isfinite(value) and value != 0):
+        raise DecomposeError(f"no phase for {value}")
+    return math.degrees(np.angle(value))
+
+
+def turn_deg(value, reference):
+    """Phase of value against reference, from -180 to 180 degrees."""
+    return phase_deg(value * np.conj(reference))
 
 
 def injection(native_time, native, off_transfer):
@@ -366,27 +402,30 @@ def aux_name(volts):
     return f"aux_{round(volts * 1000):03d}mv"
 
 
-def start(bench, circuit, pool):
-    label = circuit.label
+def load_name(net):
+    return f"load_{net}"
+
+
+def start(bench, circuit, pool, loads):
     jobs = {
-        "native": pool.submit(bench.simulate, circuit, "native", f"{label}_native", transfer=True),
-        "m1_alone": pool.submit(bench.simulate, circuit, "m1_alone", f"{label}_m1_alone",
+        "native": pool.submit(bench.simulate, circuit, "native", "native", transfer=True),
+        "m1_alone": pool.submit(bench.simulate, circuit, "m1_alone", "m1_alone",
                                 extra=f"Cground x 0 {X_GROUND_F:g}"),
-        "off_m1": pool.submit(bench.simulate, circuit, "output_side", f"{label}_off_m1",
+        "off_m1": pool.submit(bench.simulate, circuit, "output_side", "off_m1",
                               transient=False, transfer=True),
     }
-    for volts in AUX_VOLTS[label]:
-        jobs[aux_name(volts)] = pool.submit(bench.simulate, circuit, "native",
-                                            f"{label}_{aux_name(volts)}", vaux=volts)
+    for volts in AUX_VOLTS:
+        jobs[aux_name(volts)] = pool.submit(bench.simulate, circuit, "native", aux_name(volts), vaux=volts)
+    for net in loads:
+        jobs[load_name(net)] = pool.submit(bench.simulate, circuit, "native", load_name(net), load=net)
     return jobs
 
 
-def finish(bench, circuit, pool, jobs):
-    label = circuit.label
+def finish(bench, circuit, pool, jobs, loads):
     folder = bench.folder
     native_time, native = record(folder, jobs["native"].result())
     mean, tones = injection(native_time, native, transfer(folder, jobs["off_m1"].result()))
-    output_side = pool.submit(bench.simulate, circuit, "output_side", f"{label}_output_side",
+    output_side = pool.submit(bench.simulate, circuit, "output_side", "output_side",
                               extra=injection_sources(mean, tones))
 
     rows = {"native": record_figures(native_time, native["v(rfout)"])}
@@ -398,8 +437,11 @@ def finish(bench, circuit, pool, jobs):
     rows["m1_alone"] = output_figures({key: impedance[key]["rfout"] * current[key] for key in current})
 
     rows["output_side"] = record_figures(*_output(folder, output_side.result()))
-    for volts in AUX_VOLTS[label]:
+    rows["interaction"] = interaction(rows["native"], rows["m1_alone"], rows["output_side"])
+    for volts in AUX_VOLTS:
         rows[aux_name(volts)] = record_figures(*_output(folder, jobs[aux_name(volts)].result()))
+    for net in loads:
+        rows[load_name(net)] = record_figures(*_output(folder, jobs[load_name(net)].result()))
     return rows
 
 
@@ -413,57 +455,104 @@ def _output(folder, name):
 COLUMNS = ("c_low", "c_high", "oip3_low_dbm", "oip3_high_dbm", "oip3_dbm", "gain_db")
 
 
-def best_aux(rows, label):
-    volts = max(AUX_VOLTS[label], key=lambda v: rows[aux_name(v)]["oip3_dbm"])
+def best_aux(rows):
+    volts = max(AUX_VOLTS, key=lambda v: rows[aux_name(v)]["oip3_dbm"])
     return volts, rows[aux_name(volts)]["oip3_dbm"] - rows["native"]["oip3_dbm"]
 
 
-def print_figures(label, rows):
+def print_figures(rows):
     for row, values in rows.items():
         for column in COLUMNS:
+            if column not in values:
+                continue
             value = values[column]
             if isinstance(value, complex):
-                print(f"{label}_{row}_{column}_re = {value.real:.5g}")
-                print(f"{label}_{row}_{column}_im = {value.imag:.5g}")
+                print(f"{row}_{column}_re = {value.real:.5g}")
+                print(f"{row}_{column}_im = {value.imag:.5g}")
             else:
-                print(f"{label}_{row}_{column} = {value:.5g}")
-    volts, depth = best_aux(rows, label)
-    print(f"{label}_best_vaux = {volts:.3f}")
-    print(f"{label}_depth_db = {depth:.4g}")
+                print(f"{row}_{column} = {value:.5g}")
+        print(f"{row}_phase_low_deg = {phase_deg(values['c_low']):.4g}")
+        print(f"{row}_phase_high_deg = {phase_deg(values['c_high']):.4g}")
+        if row.startswith("load_"):
+            print(f"{row}_turn_low_deg = {turn_deg(values['c_low'], rows['native']['c_low']):.4g}")
+            print(f"{row}_turn_high_deg = {turn_deg(values['c_high'], rows['native']['c_high']):.4g}")
+    volts, depth = best_aux(rows)
+    print(f"best_vaux = {volts:.3f}")
+    print(f"depth_db = {depth:.4g}")
 
 
-def table(results, corner):
-    header = ["Core", "Condition", "c lower (V^-2)", "c upper (V^-2)", "OIP3 lo", "OIP3 hi", "OIP3", "Gain"]
-    lines = []
-    for label, rows in results.items():
-        for row, values in rows.items():
-            condition = {"native": "aux gate at 0 V", "m1_alone": "M1 alone (x at AC ground)",
-                         "output_side": "output side alone"}.get(row)
-            if condition is None:
-                condition = f"aux gate at {int(row.split('_')[1][:-2]) / 1000:.2f} V"
-            lines.append([label.replace("_", " "), condition,
-                          f"{values['c_low'].real:+.3f}{values['c_low'].imag:+.3f}j",
-                          f"{values['c_high'].real:+.3f}{values['c_high'].imag:+.3f}j",
-                          f"{values['oip3_low_dbm']:.2f}", f"{values['oip3_high_dbm']:.2f}",
-                          f"{values['oip3_dbm']:.2f}", f"{values['gain_db']:.2f}"])
+def condition(row):
+    named = {"native": "aux gate at 0 V", "m1_alone": "M1 alone (x at AC ground)",
+             "output_side": "output side alone", "interaction": "2f interaction (the rest)"}
+    if row in named:
+        return named[row]
+    if row.startswith("aux_"):
+        return f"aux gate at {int(row.split('_')[1][:-2]) / 1000:.2f} V"
+    if row.startswith("load_"):
+        return f"aux gate at 0 V, {LOAD_F * 1e15:g} fF on {row.split('_', 1)[1]}"
+    raise DecomposeError(f"no condition for row {row}")
+
+
+def complex_text(value):
+    return f"{value.real:+.3f}{value.imag:+.3f}j"
+
+
+def layout(header, lines):
     widths = [max(len(text) for text in column) for column in zip(header, *lines)]
     rule = " ".join("=" * width for width in widths)
-    out = [f"corner {corner}", rule, " ".join(text.ljust(width) for text, width in zip(header, widths)), rule]
-    out += [" ".join(text.ljust(width) for text, width in zip(line, widths)) for line in lines]
+    out = [rule, " ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
+    out += [" ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip() for line in lines]
     out.append(rule)
+    return out
+
+
+def table(rows, corner):
+    header = ["Condition", "c lower (V^-2)", "c upper (V^-2)", "Phase lo, hi (deg)", "OIP3 lo, hi",
+              "OIP3 (dBm)", "Gain (dB)"]
+    lines = []
+    for row, values in rows.items():
+        if row.startswith("load_"):
+            continue
+        gain = f"{values['gain_db']:.2f}" if "gain_db" in values else ""
+        lines.append([condition(row), complex_text(values["c_low"]), complex_text(values["c_high"]),
+                      f"{phase_deg(values['c_low']):.0f}, {phase_deg(values['c_high']):.0f}",
+                      f"{values['oip3_low_dbm']:.2f}, {values['oip3_high_dbm']:.2f}",
+                      f"{values['oip3_dbm']:.2f}", gain])
+    out = [f"corner {corner}", *layout(header, lines)]
+    volts, depth = best_aux(rows)
+    out.append(f"best aux gate {volts:.2f} V, {depth:+.2f} dB of worse-sideband OIP3 over the gate at 0 V")
+
+    loaded = [row for row in rows if row.startswith("load_")]
+    if loaded:
+        header = ["Load", "c lower (V^-2)", "c upper (V^-2)", "Phase lo, hi (deg)", "Turn lo, hi (deg)",
+                  "OIP3 (dBm)", "Gain (dB)"]
+        lines = []
+        for row in ["native", *loaded]:
+            values = rows[row]
+            load = "none" if row == "native" else f"{LOAD_F * 1e15:g} fF on {row.split('_', 1)[1]}"
+            turn_low = turn_deg(values["c_low"], rows["native"]["c_low"])
+            turn_high = turn_deg(values["c_high"], rows["native"]["c_high"])
+            lines.append([load, complex_text(values["c_low"]), complex_text(values["c_high"]),
+                          f"{phase_deg(values['c_low']):.0f}, {phase_deg(values['c_high']):.0f}",
+                          f"{turn_low:+.0f}, {turn_high:+.0f}", f"{values['oip3_dbm']:.2f}",
+                          f"{values['gain_db']:.2f}"])
+        out += ["", f"corner {corner}, native IM3 with a load from one net to vss", *layout(header, lines)]
     return "\n".join(out)
 
 
 def main():
     folder, header, netlist, vdd = environment()
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise DecomposeError("SIGNOFF_CORNER unset")
+    loads = LOADED_NETS if corner == LOAD_CORNER else ()
     bench = Bench(folder, header, netlist, vdd)
-    circuits = [current_circuit(netlist), first_cut_circuit()]
+    circuit = drawn_circuit(netlist)
     with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = {circuit.label: start(bench, circuit, pool) for circuit in circuits}
-        results = {circuit.label: finish(bench, circuit, pool, jobs[circuit.label]) for circuit in circuits}
-    for label, rows in results.items():
-        print_figures(label, rows)
-    text = table(results, os.environ.get("SIGNOFF_CORNER", "unknown"))
+        jobs = start(bench, circuit, pool, loads)
+        rows = finish(bench, circuit, pool, jobs, loads)
+    print_figures(rows)
+    text = table(rows, corner)
     (folder / "table.txt").write_text(text + "\n")
     print(text)
 

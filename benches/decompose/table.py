@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 RUNS = Path("build/signoff/decompose.sim.decompose/spec/decompose")
-CORNERS = ["tt", "tt_wcs", "tt_bcs"]
+CORNERS = ["tt", "tt_wcs", "tt_bcs", "ss_cold"]
 
 
 def main():
