@@ -188,6 +188,128 @@ aux gate at 0.31 V          -0.064+0.093j  -0.069+0.057j  19.54, 20.43 19.54    
 aux gate at 0.32 V          -0.115+0.095j  -0.114+0.077j  18.30, 18.56 18.30      11.81
 =========================== ============== ============== ============ ========== =========
 
+Decomposition of the drawn core
+-------------------------------
+
+The same bench now runs on lna_core as drawn, which is signoff's extraction
+with the RF fingers regrouped into the drawn PCells (``make drawn``), with
+every extracted capacitor kept and the drawn blocks' empty wire loads, as the
+sign-off simulates it. The bench fails on any other view of the core, and it
+no longer runs the first cut. Besides the three tt corners it runs ss_cold
+(ss, 1.08 V, -40 C, wcs passives), where the native IM3 is compressive. The
+2f interaction is the native IM3 less M1 alone less the output side, taken in
+c, and its OIP3 follows from that c beside the native run's tones. The aux's
+gate is swept from 0.26 to 0.38 V by the ideal source, past the DAC window's
+top of 0.320 V. At tt the native run is repeated with 20 fF (a cparasitic)
+from g, from x or from y to vss.
+
+Leaving out the DAC, replica and comparator changes the native IM3 very
+little. The iip3 bench with the aux's gate at 0 V gave OIP3 14.24 dBm and c of
++0.148-0.244j and +0.062-0.375j at tt (``signoff sim signoff/kayfold.toml
+iip3 --corner tt --samples 0``, 2026-12-25, circuits of 7dcf915), against
+14.25 dBm and the same c to 0.001 below. The tt decks of the run below were
+also rerun by hand at a 0.5 ps step and at reltol 1e-5. On the runs of the
+whole core this moved c by up to 0.016 V^-2 (2.5 degrees) and a sideband's
+OIP3 by up to 0.22 dB, and on M1 alone and the output side by under
+0.007 V^-2, so turns of 2 degrees or less are within the bench's own spread.
+
+The tables come from ``make decompose`` on commit 1cb3957, 2026-12-25, 13:37
+to 13:51 UTC (13 min 38 s wall on three cores).
+
+At tt with typical passives (best aux gate 0.26 V, depth +0.30 dB):
+
+========================= ============== ============== ================== ============ ========== =========
+Condition                 c lower (V^-2) c upper (V^-2) Phase lo, hi (deg) OIP3 lo, hi  OIP3 (dBm) Gain (dB)
+========================= ============== ============== ================== ============ ========== =========
+aux gate at 0 V           +0.147-0.245j  +0.063-0.374j  -59, -81           15.40, 14.25 14.25      13.31
+M1 alone (x at AC ground) +0.609-0.356j  +0.592-0.353j  -30, -31           11.48, 11.66 11.48      13.26
+output side alone         -0.190+0.136j  -0.162+0.099j  145, 149           16.27, 17.26 16.27      13.26
+2f interaction (the rest) -0.271-0.025j  -0.367-0.121j  -175, -162         15.61, 14.17 14.17
+aux gate at 0.26 V        +0.031-0.251j  -0.050-0.351j  -83, -98           15.93, 14.55 14.55      13.23
+aux gate at 0.28 V        -0.042-0.256j  -0.119-0.337j  -99, -109          15.81, 14.51 14.51      13.17
+aux gate at 0.30 V        -0.142-0.266j  -0.214-0.318j  -118, -124         15.17, 14.20 14.20      13.07
+aux gate at 0.32 V        -0.251-0.281j  -0.318-0.298j  -132, -137         14.19, 13.65 13.65      12.91
+aux gate at 0.34 V        -0.314-0.308j  -0.376-0.288j  -136, -143         13.53, 13.30 13.30      12.66
+aux gate at 0.36 V        -0.244-0.349j  -0.302-0.307j  -125, -135         13.66, 13.71 13.66      12.32
+aux gate at 0.38 V        +0.011-0.408j  -0.046-0.369j  -88, -97           13.84, 14.34 13.84      11.88
+========================= ============== ============== ================== ============ ========== =========
+
+The native IM3 at tt with 20 fF from one net to vss:
+
+========== ============== ============== ================== ================= ========== =========
+Load       c lower (V^-2) c upper (V^-2) Phase lo, hi (deg) Turn lo, hi (deg) OIP3 (dBm) Gain (dB)
+========== ============== ============== ================== ================= ========== =========
+none       +0.147-0.245j  +0.063-0.374j  -59, -81           +0, +0            14.25      13.31
+20 fF on g +0.127-0.305j  +0.057-0.421j  -67, -82           -8, -2            13.73      13.27
+20 fF on x +0.142-0.251j  +0.056-0.379j  -60, -82           -2, -1            14.20      13.33
+20 fF on y +0.145-0.239j  +0.058-0.364j  -59, -81           +0, -0            14.35      13.28
+========== ============== ============== ================== ================= ========== =========
+
+At tt with wcs passives (best aux gate 0.28 V, depth +0.27 dB):
+
+========================= ============== ============== ================== ============ ========== =========
+Condition                 c lower (V^-2) c upper (V^-2) Phase lo, hi (deg) OIP3 lo, hi  OIP3 (dBm) Gain (dB)
+========================= ============== ============== ================== ============ ========== =========
+aux gate at 0 V           +0.106-0.302j  +0.021-0.421j  -71, -87           14.94, 13.75 13.75      13.02
+M1 alone (x at AC ground) +0.673-0.377j  +0.648-0.366j  -29, -29           11.12, 11.29 11.12      12.97
+output side alone         -0.175+0.109j  -0.154+0.066j  148, 157           16.85, 17.75 16.85      12.97
+2f interaction (the rest) -0.392-0.034j  -0.474-0.122j  -175, -166         14.05, 13.11 13.11
+aux gate at 0.26 V        +0.000-0.297j  -0.076-0.391j  -90, -101          15.27, 14.01 14.01      12.95
+aux gate at 0.28 V        -0.065-0.294j  -0.136-0.372j  -102, -110         15.20, 14.03 14.03      12.89
+aux gate at 0.30 V        -0.155-0.293j  -0.217-0.347j  -118, -122         14.79, 13.89 13.89      12.79
+aux gate at 0.32 V        -0.251-0.295j  -0.303-0.319j  -130, -134         14.11, 13.58 13.58      12.64
+aux gate at 0.34 V        -0.303-0.309j  -0.345-0.303j  -134, -139         13.62, 13.39 13.39      12.41
+aux gate at 0.36 V        -0.230-0.346j  -0.266-0.322j  -124, -130         13.80, 13.81 13.80      12.09
+aux gate at 0.38 V        +0.018-0.414j  -0.020-0.394j  -87, -93           13.80, 14.06 13.80      11.67
+========================= ============== ============== ================== ============ ========== =========
+
+At tt with bcs passives (best aux gate 0.26 V, depth +0.43 dB):
+
+========================= ============== ============== ================== ============ ========== =========
+Condition                 c lower (V^-2) c upper (V^-2) Phase lo, hi (deg) OIP3 lo, hi  OIP3 (dBm) Gain (dB)
+========================= ============== ============== ================== ============ ========== =========
+aux gate at 0 V           +0.192-0.172j  +0.113-0.319j  -42, -71           15.81, 14.79 14.79      13.48
+M1 alone (x at AC ground) +0.561-0.342j  +0.553-0.350j  -31, -32           11.73, 11.93 11.73      13.43
+output side alone         -0.217+0.166j  -0.180+0.138j  143, 142           15.55, 16.54 15.55      13.43
+2f interaction (the rest) -0.153+0.005j  -0.260-0.107j  178, -158          18.07, 15.59 15.59
+aux gate at 0.26 V        +0.063-0.193j  -0.018-0.306j  -72, -93           16.82, 15.22 15.22      13.40
+aux gate at 0.28 V        -0.017-0.209j  -0.099-0.299j  -95, -108          16.70, 15.11 15.11      13.34
+aux gate at 0.30 V        -0.126-0.232j  -0.211-0.290j  -119, -126         15.69, 14.55 14.55      13.23
+aux gate at 0.32 V        -0.248-0.266j  -0.334-0.280j  -133, -140         14.31, 13.69 13.69      13.06
+aux gate at 0.34 V        -0.323-0.307j  -0.410-0.278j  -136, -146         13.42, 13.14 13.14      12.80
+aux gate at 0.36 V        -0.258-0.355j  -0.344-0.296j  -126, -139         13.49, 13.52 13.49      12.44
+aux gate at 0.38 V        +0.003-0.403j  -0.080-0.345j  -90, -103          13.86, 14.60 13.86      11.98
+========================= ============== ============== ================== ============ ========== =========
+
+At ss_cold (best aux gate 0.26 V, depth +0.03 dB):
+
+========================= ============== ============== ================== ============ ========== =========
+Condition                 c lower (V^-2) c upper (V^-2) Phase lo, hi (deg) OIP3 lo, hi  OIP3 (dBm) Gain (dB)
+========================= ============== ============== ================== ============ ========== =========
+aux gate at 0 V           -0.448-0.255j  -0.569-0.502j  -150, -139         12.89, 11.19 11.19      12.64
+M1 alone (x at AC ground) +0.586-0.474j  +0.572-0.475j  -39, -40           11.24, 11.28 11.24      12.62
+output side alone         -0.417+0.285j  -0.356+0.189j  146, 152           12.98, 13.94 12.98      12.60
+2f interaction (the rest) -0.618-0.066j  -0.786-0.217j  -174, -165         12.08, 10.88 10.88
+aux gate at 0.26 V        -0.450-0.255j  -0.567-0.497j  -150, -139         12.87, 11.22 11.22      12.65
+aux gate at 0.28 V        -0.453-0.255j  -0.570-0.496j  -151, -139         12.85, 11.21 11.21      12.65
+aux gate at 0.30 V        -0.459-0.255j  -0.575-0.494j  -151, -139         12.81, 11.19 11.19      12.64
+aux gate at 0.32 V        -0.473-0.254j  -0.588-0.490j  -152, -140         12.71, 11.15 11.15      12.64
+aux gate at 0.34 V        -0.502-0.251j  -0.615-0.482j  -153, -142         12.51, 11.06 11.06      12.63
+aux gate at 0.36 V        -0.563-0.247j  -0.671-0.464j  -156, -145         12.12, 10.88 10.88      12.62
+aux gate at 0.38 V        -0.684-0.238j  -0.780-0.430j  -161, -151         11.41, 10.49 10.49      12.58
+========================= ============== ============== ================== ============ ========== =========
+
+At the three tt corners the output side and the 2f interaction are
+compressive, within 40 degrees of real, and take most of M1 alone's real part
+away, so the native IM3's phase (-42 to -87 degrees) is set by M1 alone's own
+quadrature (29 to 32 degrees off real), which the nearly real aux term can't
+null (best depth 0.27 to 0.43 dB). At ss_cold the 2f interaction and the
+output side grow to more than twice their tt size while M1 alone changes
+little, so the interaction sets the phase and the native IM3 turns compressive
+(-150 and -139 degrees). With 20 fF on g the native IM3 turns by -8 degrees on
+the lower sideband and -2 on the upper and loses 0.5 dB of OIP3, and on x or y
+it turns by 2 degrees or less, within the bench's spread.
+
 What makes the quadrature
 -------------------------
 

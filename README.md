@@ -124,7 +124,7 @@ Two commands do all the set-up and work on a fresh machine:
 | `make plots` | the datasheet's curves in doc/, from the sweep and from sparam, noise, whole and a transistor two-tone sweep at tt (about 30 minutes more), outside CI |
 | `make contribution` | the aux's contribution at -40 dBm a tone at tt for the datasheet, outside CI |
 | `make study` | the calibration tracking study, outside CI (about 15 minutes on 8 cores) |
-| `make decompose` | the IM3 decomposition of the drawn core at tt with typical, wcs and bcs passives and at ss_cold, with the native IM3's turn under 20 fF on g, x and y at tt, outside CI (about 15 minutes on 3 cores) |
+| `make decompose` | the IM3 decomposition of the drawn core at tt with typical, wcs and bcs passives and at ss_cold, with the native IM3's turn under 20 fF on g, x and y at tt, outside CI (about 14 minutes on 3 cores) |
 | `make law` | the reference law study: the model's best code and the calibration path's trip point at the five corners, sf, fs and -40 to 125 C at tt, outside CI (about 40 minutes on 8 cores) |
 | `make law_check` | transistor two-tone sweeps at tt -40 C, tt 125 C and ff_cold that check the law, outside CI (about 20 minutes each) |
 | `make crossings` | each block's shortest bench at sf, fs and the slow-cold, fast-hot-low-supply and crossed-passive corners, outside CI |
