@@ -1,8 +1,13 @@
 * kayfold_analog: LNA core, coils, bias and the calibration path
 .subckt kayfold_analog rfin rfout iref en d4 d3 d2 d1 d0 cmp_clk rep_en cmp vdd_rf vss_rf vdd vss
-+ lg=3.75n ls=0.34n ld=0.84n lo=2.5n lt=0.8n
++ lg=4.8n ls=0.34n ld=0.84n lo=2.5n lt=0.4n
 
 * signal path
+* Lg (4.8 nH) centres the match on M1 as drawn, whose three-finger instances carry less
+* gate charge than single fingers do. Lt (0.4 nH) puts the trap's resonance near 15 GHz,
+* so that x sees Rt and about -30 ohm at 2f. That turns the 2f interaction until the
+* native IM3 is nearly real at tt, where the aux's own term can null it. At 0.8 nH, a
+* short at 2f, the native sat at -59 and -81 degrees and the aux gave 0.3 dB.
 XLg rfin g coil l={lg}
 XLs s1 vss_rf coil l={ls}
 XLd vdd_rf x coil l={ld}

@@ -1,4 +1,4 @@
-* lna_core: folded-cascode LNA core with a 2f trap and a weak-inversion IM3-cancelling aux on the fold node
+* lna_core: folded-cascode LNA core with a 2f termination and a weak-inversion IM3-cancelling aux on the fold node
 .subckt lna_core g s1 x y ybias rfout t vb1 vb2 vaux vdd vss
 
 * input device
@@ -38,12 +38,10 @@ XM2_7 y vb2 x vdd sg13_lv_pmos w=20u l=0.13u ng=4 rfmode=1
 XM2_8 y vb2 x vdd sg13_lv_pmos w=20u l=0.13u ng=4 rfmode=1
 XM2_9 y vb2 x vdd sg13_lv_pmos w=20u l=0.13u ng=4 rfmode=1
 
-* 2f trap, Lt outside
-* Ct (0.28 pF) with Lt = 0.8 nH resonates at 10.6 GHz, just above 2f, so x sees about
-* 7 ohm, nearly real, across 10.4 to 10.6 GHz. That removes most of the compressive 2f
-* term and leaves the native IM3 expansive. Tuned to 10.5 GHz it left more quadrature on
-* the upper sideband and cost 1.4 dB of depth.
-* Rt (about 7 ohm, three times the coil's loss) holds the trap's phase when cap_cmim moves.
+* 2f termination, Lt outside
+* Ct (0.28 pF) with Lt = 0.4 nH resonates near 15 GHz, well above 2f, so x sees Rt in
+* series with about -30 ohm at 2f. Tuned as a short at 2f (0.8 nH) it left the drawn core's
+* native IM3 in quadrature. Rt (about 7 ohm) holds the phase when cap_cmim moves.
 XCt x trap cap_cmim w=13.6u l=13.6u
 * The kit draws rppd no shorter than 0.5 um, so Rt is 27 um wide at that length. Its ends
 * take 35 ohm um each, which leaves the total at the 7.4 ohm of the first 20 x 0.3 um.

@@ -1,5 +1,5 @@
 lna core s-parameters
-.param lg=3.75n ls=0.34n ld=0.84n lo=2.5n lt=0.8n vaux_v=0
+.param lg=4.8n ls=0.34n ld=0.84n lo=2.5n lt=0.4n vaux_v=0
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Iref iref 0 50u

@@ -20,7 +20,7 @@ from kayfold.wholecircuit import BenchError, environment, twotone, twotone_figur
 
 # The base case's two-tone picks the best of these codes, which every case then holds, because
 # the calibration cannot see these parasitics. A code in HELD_CODE skips the search.
-CODES = (16, 18, 20, 22, 24)
+CODES = (23, 24, 25, 26, 27, 28)
 HELD_CODE = None
 
 LEVEL_DBM = -30.0
