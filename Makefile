@@ -95,7 +95,7 @@ contribution: drawn rtl
 
 # the depth at one held code against the drawn core's parasitics and its Ct, Cc and Rs, at tt
 sensitivity: gds drawn
-	SENSITIVITY_WORKERS=2 $(SIGNOFF) sim -j 1 --out build/sensitivity --corner tt --samples 0 benches/sensitivity/sensitivity.toml sensitivity
+	SENSITIVITY_WORKERS=4 $(SIGNOFF) sim -j 1 --out build/sensitivity --corner tt --samples 0 benches/sensitivity/sensitivity.toml sensitivity
 	$(PYTHON) benches/sensitivity/table.py
 
 study: rtl

@@ -9,9 +9,10 @@ the opposite sign of its g3. In weak inversion g3 is positive and
 g3/g1 = 1/(6 (n Ut)^2), about 150 V^-2, so a few tens of microamperes give a
 cubic term large enough to cancel an expansive native IM3 while the linear
 term costs only a few tenths of a dB of gain. The aux therefore cancels only
-an expansive native IM3, and the core is built to have one: a 2f trap keeps
-the second-order interaction through x small, and a lower-ratio output match
-keeps the swing at y, and with it the output side's compressive IM3, small.
+an expansive native IM3, and the core is built to have one: a 2f termination
+on x (Ct, Rt and Lt) sets the second-order interaction through x so that the
+native IM3 is nearly real, and a lower-ratio output match keeps the swing at
+y, and with it the output side's compressive IM3, small.
 
 We judge the aux by the output-referred intercept of the worse IM3 sideband
 at its best code against the same core with the aux's gate at 0 V, never by
@@ -787,3 +788,209 @@ phase that the drawn core has. Until then the depth goal stands in
 signoff/pending, and the IIP3 row, which the drawn core still meets at tt,
 is what gates.
 
+The drawn view
+--------------
+
+The drawn core is now judged as drawn. ``make drawn`` takes signoff's
+extraction of lna_core (``signoff extract``) and puts the schematic's RF
+instances back in place of the extraction's one-finger devices: ten M1 cells
+of three fingers, ten M2 cells of four and 24 aux cells of two, each with
+pre_layout = 0 and an equal share of the extracted drain and source areas and
+perimeters. Every extracted capacitor and every other device is kept. The
+kit's RF card gives a device of fewer than three fingers a 40 nm longer
+gate-charge length and one gate resistance of its own, so one finger as its
+own device is not a finger of the drawn cell (design review, R25). signoff
+takes this netlist through its ``extracted`` key, matches it against the
+schematic and checks its capacitance, and every bench on lna_core simulates
+it. The feeds bench, which put the drawn gate resistance back in series with
+each finger, is gone with the finger view.
+
+At tt, code 28, the two views of the same circuits (Lg 3.75 nH, Lt 0.8 nH)
+gave:
+
+========================= =========== ========== ========== ==========
+View                      S21 (dB)    OIP3 off   Depth      IIP3
+========================= =========== ========== ========== ==========
+signoff's fingers         12.34       14.65 dBm  +0.59 dB   2.82 dBm
+drawn PCells              12.88       14.24 dBm  -0.30 dB   0.89 dBm
+========================= =========== ========== ========== ==========
+
+The finger view's figures are from the sign-off run of 95df279 (2026-12-25),
+the drawn view's from ``signoff sim signoff/kayfold.toml`` with the sparam,
+iip3 and model benches at tt on 7dcf915 (2026-12-25). S21 is the worst of
+codes 0, 16 and 31, OIP3 off the worse sideband's with the aux's gate at 0 V.
+
+On the drawn view M1 carries about a fifth less gate charge, so the input
+match moved up in frequency and S11 missed at every corner (-6.51 dB at tt,
+-5.73 dB at ff_hot, against -10.0 dB at worst on the finger view),
+and the native IM3 swung from about +45 degrees on the finger view to -59 and
+-81 degrees (c +0.147-0.245j and +0.063-0.374j, Decomposition of the drawn
+core). The aux, whose own term stays
+near +170 and +155 degrees, could then only add quadrature.
+
+Attempts on the drawn view
+--------------------------
+
+The decomposition of the drawn core says what to move. At tt, M1 alone is
+expansive with about 30 degrees of quadrature, and the output side and the 2f
+interaction take away most of its real part, so the native IM3 is left in
+quadrature. The interaction is the part that follows the passives (-0.15,
+-0.27 and -0.39 V^-2 on the lower sideband at bcs, tt and wcs), so it is the
+part to tune. At ss_cold the output side and the interaction both grow to more
+than twice their tt size and the native IM3 turns compressive.
+
+Unless a run is named, the figures below are two-tone decks of the iip3 bench
+run in a scratch folder on the netlists of a ``signoff sim`` run, with the aux
+gate held by an ideal source (a diagnostic, never in the IP) and the coils
+changed as stated, 2026-12-25. The decks are not kept.
+
+**First attempt: the 2f termination and the input match.** Lg goes from 3.75
+to 4.8 nH, which centres the match on the drawn M1 (S11 -15.5 dB at tt,
+-14.6 dB at ss_cold, -13.7 dB at ff_hot, NF 2.95 dB at ss_hot). Then Lt was
+stepped down at tt, aux gate at 0 V:
+
+======== ================ ================ ==========
+Lt (nH)  c lower          c upper          OIP3 (dBm)
+======== ================ ================ ==========
+0.80     +0.152-0.235j    +0.098-0.336j    14.48
+0.72     +0.214-0.187j    +0.161-0.289j    14.73
+0.64     +0.257-0.126j    +0.205-0.228j    15.06
+0.56     +0.280-0.063j    +0.228-0.165j    15.44
+0.48     +0.287-0.007j    +0.234-0.109j    15.48
+0.40     +0.284+0.040j    +0.230-0.063j    15.49
+0.32     +0.275+0.077j    +0.221-0.026j    15.49
+======== ================ ================ ==========
+
+Each 80 pH turns the native IM3 by about 0.06 V^-2 of imaginary part on both
+sidebands while its real part stays. At 0.4 nH the two sidebands' imaginary
+parts straddle zero, the trap resonates near 15 GHz and x sees Rt with about
+-30 ohm at 2f. With the aux's gate at 0.29, 0.30 and 0.31 V the worse
+sideband's OIP3 is 22.63, 23.74 and 20.48 dBm, a depth of 8.25 dB at 0.30 V
+(about code 25) for 0.23 dB of gain. The attempt was kept (commit 660db23).
+With the DAC the whole circuit parks on code 28 at tt, where the iip3 bench
+gives 20.59 against 15.49 dBm, a depth of 5.10 dB, an IIP3 of 7.22 dBm and
+0.30 dB of gain (``signoff sim signoff/kayfold.toml iip3 --corner tt
+--samples 0``, 2026-12-25). The model's best code is 27 (the model bench at
+tt, same day).
+
+At the other corners, with Lt at 0.4 nH and the aux's gate from the ideal
+source:
+
+========= ================== ========================= ========== ============
+Corner    Aux gate (V)       Worse OIP3, on / off      Depth      Gain cost
+========= ================== ========================= ========== ============
+ff_cold   0.28               23.11 / 16.64 dBm         +6.47 dB   0.12 dB
+ff_hot    0.20               20.71 / 17.61 dBm         +3.10 dB   0.56 dB
+ss_hot    0.22               18.92 / 18.27 dBm         +0.65 dB   0.05 dB
+ss_cold   0.32               15.94 / 16.29 dBm         -0.35 dB   0.00 dB
+========= ================== ========================= ========== ============
+
+At ss_hot the native IM3 is small (c +0.086+0.125j and -0.007-0.028j) and its
+lower sideband's quadrature sets it, and at ss_cold it is compressive
+(-0.132+0.189j and -0.229-0.004j), so the weak-inversion aux only adds to it.
+With the DAC the calibration parks on code 18 at ss_cold, where the iip3 bench
+gives a depth of -5.84 dB (``signoff sim signoff/kayfold.toml iip3 --corner
+ss_cold --samples 0``, 2026-12-25).
+
+**Second attempt: headroom on the output side at ss_cold.** At ss_cold the
+fold node sits at 1.066 V and y at 0.590 V on M4, so M2 has 0.48 V across it
+at 0.72 V of gate drive, against 0.65 V at tt. The same ss_cold devices at
+1.2 V supply give c -0.053-0.027j on the upper sideband and at 1.32 V
++0.026-0.039j, so the compression comes with the supply. The native runs at
+ss_cold (aux gate at 0 V, Lt 0.4 nH) with one change each:
+
+============================== ================ ================ ==========
+Change                         c lower          c upper          OIP3 (dBm)
+============================== ================ ================ ==========
+none                           -0.132+0.189j    -0.229-0.004j    16.29
+M4 twice as wide (y lower)     -0.057+0.183j    -0.142-0.001j    17.27
+I2 -20% (Mn2 5.6 um)           -0.152+0.374j    -0.289+0.151j    14.06
+I2 +15% (Mn2 8.05 um)          -0.164+0.107j    -0.251-0.078j    15.70
+I2 +30% (Mn2 9.1 um)           -0.228+0.049j    -0.314-0.135j    14.57
+M2 1.5 times as wide           -0.102-0.000j    -0.169-0.141j    16.44
+M4 twice, I2 +15%              -0.068+0.105j    -0.139-0.069j    17.98
+============================== ================ ================ ==========
+
+A lower y helps, but twice the M4 (600 um more of diode and its layout) takes
+only 40% of the compression away, and I2 either way makes it worse. Not kept:
+none of them leaves an expansive native IM3, which the aux needs.
+
+**Third attempt: M1's bias and the 2f termination at ss_cold.** M1's
+current moves the native IM3 most. With the vb1 diodes widened from 6.3 to
+7.5 um (I1 about 16% lower) the native IM3 at ss_cold turns expansive
+(+0.588+0.319j and +0.457+0.072j, 12.18 dB of gain), and narrowed to 5.3 um
+(I1 about 19% higher) it turns strongly compressive (-0.543+0.111j and
+-0.638-0.048j). At 6.7 um (I1 about 6% lower):
+
+========= ================ ================ ========== ========
+Corner    c lower          c upper          OIP3 (dBm) Gain (dB)
+========= ================ ================ ========== ========
+ss_cold   +0.076+0.227j    -0.029+0.018j    16.31      12.74
+ss_hot    +0.232+0.134j    +0.128-0.029j    15.80      12.09
+tt        +0.430+0.041j    +0.370-0.068j    13.70      13.51
+========= ================ ================ ========== ========
+
+The compression at ss_cold is gone, but the lower sideband keeps +0.23j,
+which no aux bias can reach, and at ss_hot +0.13j. The same quadrature stays
+with an ideal 1 nF on vb1 or on vb2, with an ideal 100 nH to ground on the gate
+or on y (each behind 1 uF), and with Rb1 a quarter as long, so it is not a
+tone-spacing term on those nodes. At tt the native IM3 grows to +0.43, and
+the aux's null moves to the window's top (7.37 dB at 0.31 V, 5.04 dB at
+0.30 V). With Lt at 0.32, 0.24 and 0.16 nH at ss_cold the upper sideband's
+real part stays at -0.24 to -0.27 V^-2 while the lower's quadrature grows
+(+0.27j to +0.39j), so the 2f termination sets the phase at tt but not the
+compression at ss_cold. Not kept: no setting gives the ss corners a native
+IM3 that the aux can null, and the lower bias moves tt's null out of the
+window.
+
+**Where it stands.** At tt the depth at the best code is 9.83 dB (code 24,
+Sensitivity on the drawn view) and at the parked code 5.10 dB, for at most
+0.3 dB of gain, and ff_cold (6.47 dB) and ff_hot (3.10 dB, for 0.56 dB of
+gain) reach 3 dB with the aux's gate from the ideal source. At the ss corners
+the best is the aux's gate at 0 V or near it (+0.65 dB at ss_hot, 0 dB at
+ss_cold), short of 3 dB. At ss_cold the compression comes with M2's headroom
+at 1.08 V and M1's bias, and once the bias takes it away a quadrature on the
+lower sideband is left that is not a tone-spacing term on the bias, gate or
+output nodes. The next work is to find that term, for which the
+decomposition bench needs a split of the interaction at 2f1 and 2f2, and an
+output bias that holds y lower at ss_cold. The calibrated aux at ss_cold
+(code 18, -5.84 dB) is the calibration's part, which parks off the null
+there. Both stand in signoff/pending.
+
+Sensitivity on the drawn view
+-----------------------------
+
+The null must hold against the drawn core's own parasitics, which the
+calibration cannot see, so the code stays where the base case is best and
+each case changes one thing: 20 fF from g, x or y to ground, every extracted
+capacitor on x scaled by 0.8 or 1.2, and Ct, Cc or Rs by 10% either way
+(through the instance's multiplier, which scales the MIM's capacitance and
+the rppd's resistance exactly). ``make sensitivity`` runs it at tt. The local
+changes at the time of the run were the Makefile's worker count (4) and the
+sweep bench's step, which this bench does not read.
+
+The depth at code 24, held in every case, from ``signoff sim -j 1 --out build/sensitivity --corner tt --samples 0 benches/sensitivity/sensitivity.toml sensitivity`` (``make sensitivity``) on 2026-12-25 at commit 660db23 with local changes, read from build/sensitivity/spec/sensitivity/tt/command.log. The least depth is +4.06 dB. The held code is the base case's best by the worse sideband's OIP3 (23.55 dBm at 23, 25.32 dBm at 24, 24.00 dBm at 25, 22.65 dBm at 26, 21.52 dBm at 27, 20.58 dBm at 28).
+
+===========  ===================================  ==========  ========================  ===========================  ===================
+Case         Change                               Depth (dB)  OIP3 lower / upper (dBm)  Aux off lower / upper (dBm)  Gain / aux off (dB)
+===========  ===================================  ==========  ========================  ===========================  ===================
+base         as drawn                             +9.83       25.38 / 25.32             15.49 / 16.17                13.56 / 13.77
+g_20f        20 fF from g to vss                  +4.06       21.49 / 19.23             15.35 / 15.17                13.00 / 13.19
+x_20f        20 fF from x to vss                  +8.35       27.82 / 24.01             15.66 / 16.32                13.58 / 13.78
+y_20f        20 fF from y to vss                  +8.96       24.56 / 25.76             15.60 / 16.37                13.55 / 13.75
+x_wires_0.8  extracted capacitors on x times 0.8  +8.45       23.76 / 26.91             15.31 / 15.99                13.57 / 13.77
+x_wires_1.2  extracted capacitors on x times 1.2  +8.20       27.96 / 23.88             15.67 / 16.35                13.55 / 13.76
+ct_0.9       Ct -10%                              +6.64       21.82 / 29.32             15.18 / 16.09                13.57 / 13.77
+ct_1.1       Ct +10%                              +6.08       26.91 / 21.84             15.76 / 16.15                13.54 / 13.74
+cc_0.9       Cc -10%                              +9.61       25.09 / 25.22             15.48 / 16.16                13.57 / 13.77
+cc_1.1       Cc +10%                              +9.83       25.53 / 25.32             15.49 / 16.17                13.56 / 13.76
+rs_0.9       Rs -10%                              +7.44       29.77 / 22.96             15.51 / 16.19                13.57 / 13.78
+rs_1.1       Rs +10%                              +7.41       22.88 / 26.53             15.46 / 16.14                13.56 / 13.76
+===========  ===================================  ==========  ========================  ===========================  ===================
+
+No case is below 3 dB.
+
+Every case keeps at least 4 dB. The gate is the tender node: 20 fF on g
+detunes the input and turns the native IM3 as the decomposition found, and
+the depth falls to 4.06 dB. Ct moves the 2f termination and costs about
+3.5 dB either way, while x's wiring, Cc and y barely matter.

@@ -12,7 +12,7 @@ from kayfold import rf  # noqa: E402
 from kayfold.wholecircuit import environment, twotone, twotone_figures  # noqa: E402
 
 LEVEL_DBM = -30.0
-COARSE = range(0, 32, 3)
+COARSE_STEP = 3
 REACH = 2
 
 
@@ -30,7 +30,9 @@ def main():
     folder, header, netlist, vdd = environment()
     workers = int(os.environ.get("SWEEP_WORKERS", "3"))
     with ProcessPoolExecutor(workers) as pool:
-        iip3 = sweep(pool, folder, header, netlist, vdd, COARSE)
+        # SWEEP_STEP=1 runs every code, for the record against the model's curve
+        step = int(os.environ.get("SWEEP_STEP", COARSE_STEP))
+        iip3 = sweep(pool, folder, header, netlist, vdd, range(0, 32, step))
         coarse_best = max(iip3, key=iip3.get)
         near = [code for code in range(coarse_best - REACH - 1, coarse_best + REACH + 2)
                 if 0 <= code <= 31 and code not in iip3]

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 from benches.sensitivity.sensitivity import FIELDS, MISS_DB, cases, depth_db  # noqa: E402
 
 LOG = Path("build/sensitivity/spec/sensitivity/tt/command.log")
-COMMAND = ("SENSITIVITY_WORKERS=2 signoff sim -j 1 --out build/sensitivity --corner tt --samples 0 "
+COMMAND = ("signoff sim -j 1 --out build/sensitivity --corner tt --samples 0 "
            "benches/sensitivity/sensitivity.toml sensitivity")
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
