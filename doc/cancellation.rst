@@ -214,8 +214,10 @@ whole core this moved c by up to 0.016 V^-2 (2.5 degrees) and a sideband's
 OIP3 by up to 0.22 dB, and on M1 alone and the output side by under
 0.007 V^-2, so turns of 2 degrees or less are within the bench's own spread.
 
-The tables come from ``make decompose`` on commit 1cb3957, 2026-12-25, 13:37
-to 13:51 UTC (13 min 38 s wall on three cores).
+The tables come from ``make decompose`` on the bench of commit 857cce9 with
+the circuits of 7dcf915 (Lg 3.75 nH, Lt 0.8 nH), 2026-12-25, 13:37 to 13:51
+UTC (13 min 38 s wall on three cores). They are the design input for the
+attempts below and were not run again after them.
 
 At tt with typical passives (best aux gate 0.26 V, depth +0.30 dB):
 
@@ -709,10 +711,13 @@ step matters more on the RF model: the depth is 7.72 dB at 1 ps and 6.90 dB at
 -35 and -30 dBm is 1.58 rather than 3 for the same reason, since higher-order
 terms are no longer small against the cancelled third-order one.
 
-Where it stands
----------------
+On the schematic, before the layout
+-----------------------------------
 
-At tt the aux nulls both sidebands. The whole circuit parks on code 26, and
+This records the schematic core, before it was drawn. The drawn view, which
+is what is judged now, follows from The drawn view on.
+
+On the schematic at tt the aux nulls both sidebands. The whole circuit parks on code 26, and
 the worse sideband's OIP3 there is 23.68 dBm against 15.96 dBm with the aux's
 gate at 0 V, a depth of 7.72 dB for 0.22 dB of gain. With an ideal source on
 the aux's gate the decomposition bench finds 8.26 dB at tt, 7.76 dB with the
@@ -994,3 +999,45 @@ Every case keeps at least 4 dB. The gate is the tender node: 20 fF on g
 detunes the input and turns the native IM3 as the decomposition found, and
 the depth falls to 4.06 dB. Ct moves the 2f termination and costs about
 3.5 dB either way, while x's wiring, Cc and y barely matter.
+
+The model on the drawn view
+---------------------------
+
+The model bench now runs the transistor two-tone at the model's best code as
+well as at the parked code. At tt with Lt at 0.4 nH the model's best is code
+27 (11.60 dBm), the whole circuit parks on 28, and the model bench gives
+2.49 dB of error at the parked code and 3.46 dB at the model's best
+(``signoff sim signoff/kayfold.toml model --corner tt --samples 0``,
+2026-12-25, the circuits of 660db23). The 32-code transistor sweep at tt on
+the drawn view (``SWEEP_STEP=1 SWEEP_WORKERS=3 signoff sim -j 1 --corner tt
+benches/sweep/sweep.toml twotone``, 2026-12-25, 3df75cb's circuits) finds
+its best at code 24 (11.82 dBm) with one maximum, against the model's curve
+from the same day's model run (worse sideband, the table typed from the two
+runs' logs):
+
+==== ========== ================== ============== ==========
+Code Aux gate   Transistors (dBm)  Model (dBm)    Difference
+==== ========== ================== ============== ==========
+0    0.2135 V   2.27               1.97           -0.30 dB
+8    0.2409 V   2.98               2.59           -0.39 dB
+16   0.2683 V   4.76               4.12           -0.64 dB
+20   0.2820 V   6.80               5.74           -1.06 dB
+21   0.2855 V   7.60               6.33           -1.27 dB
+22   0.2889 V   8.62               7.03           -1.59 dB
+23   0.2923 V   9.97               7.89           -2.08 dB
+24   0.2957 V   11.82              8.94           -2.88 dB
+25   0.2992 V   10.57              10.21          -0.36 dB
+26   0.3026 V   9.24               11.43          +2.19 dB
+27   0.3060 V   8.13               11.60          +3.47 dB
+28   0.3094 V   7.22               9.71           +2.49 dB
+29   0.3129 V   6.47               8.42           +1.95 dB
+30   0.3163 V   5.86               7.45           +1.59 dB
+31   0.3197 V   5.35               6.70           +1.35 dB
+==== ========== ================== ============== ==========
+
+Both curves have one maximum. The model's lies three codes high: its upper
+sideband nulls at code 25 and its lower at 27, where the transistors' worse
+sideband peaks at 24, and near a null a few hundredths of V^-2 in c make
+several dB of IIP3. Away from the null the two agree within 0.4 dB up to
+code 8 and within 2 dB from code 29 up. model_agreement_best stands in
+signoff/pending.

@@ -117,7 +117,18 @@ Cancellation lost on the drawn core
   sidebands and its quadrature is out of the aux's reach. Retuning Ld to
   0.80 and 0.77 nH gave 0.96 and 1.18 dB. The wiring capacitance is not the
   cause, and the extracted devices are (IM3 cancellation, The drawn core).
-  Not fixed yet.
+  The cause was signoff's one-finger RF devices, whose gate charge is about
+  30% higher than a finger of the drawn cell. The drawn view regroups
+  them, and Lt at 0.4 nH turns the native IM3 back to nearly real, for
+  9.83 dB at tt at the best code (IM3 cancellation, Attempts on the drawn
+  view). The ss corners are still short.
+
+Input match off on the drawn view
+  With M1 regrouped into its drawn cells its gate charge fell by about a
+  fifth, and S11 rose to -6.51 dB at tt and -5.73 dB at ff_hot
+  (``signoff sim signoff/kayfold.toml sparam``, 2026-12-25). Lg went from
+  3.75 to 4.8 nH, which puts S11 at -13.7 dB or lower at every corner for
+  an NF of 2.95 dB at ss_hot, the worst corner.
 
 Model fit slow on the extracted core
   One whole run at tt with its model fit took more than 35 minutes on the

@@ -362,13 +362,12 @@ Later cases
        cell at 5.2 GHz the gate's real part falls from 53.8 to 32.9 ohm
        (ngspice, one 15 um cell against its three fingers).
      - moderate
-     - Not fixable in the project's netlist, which signoff makes (pending
-       row rf_gate_feeds, 'tool:'). The bench feeds puts (N - 1) rgo in
-       series with each finger of an N-finger feed, which gives 59.6 ohm on
-       that cell, slightly more than the schematic, and judges S21, NF, S11
-       and K again at every corner.
-     - bench feeds, rows s21_feeds, nf_feeds, s11_feeds and k_feeds;
-       tests/test_feeds.py
+     - Fixed with R25: the drawn view puts the schematic's RF instances back,
+       one gate resistance a drawn feed, and signoff signs off on it through
+       its ``extracted`` key. The feeds bench, its four rows and the tool row
+       rf_gate_feeds are gone.
+     - the RF rows in the sign-off run of 3df75cb (2026-12-25);
+       tests/test_drawn.py
    * - C13
      - Found on the drawn core: K's minimum moved to 20 GHz and fell from
        above 4 to 1.49 at ff_hot (drawn_core bench) and 1.62 at tt (sparam),
@@ -410,18 +409,21 @@ Later cases
        worse, restoring the gate feeds or retuning Ld barely helps, and the
        kit's pre-layout terms halve it, so the extracted devices carry it.
      - serious
-     - Not fixed: the device group that turns the phase is to be found, and
-       the aux's gate network realigned to the drawn core's native phase.
-       The IIP3 row still holds at tt (2.82 dBm).
-     - iip3 at tt on the drawn core; cancellation note (The drawn core);
-       pending goal spec.aux_depth
+     - Fixed at tt with R25 and R26: M1's fingers carry the turn, the drawn
+       view regroups them, and Lt at 0.4 nH turns the native IM3 back to
+       nearly real, for 9.83 dB at the best code (24). At the parked code
+       (28) the depth is 5.10 dB, short of the 6 dB goal (pending).
+     - iip3 and aux_depth in the sign-off run of 3df75cb (2026-12-25);
+       cancellation note (The drawn view, Attempts on the drawn view)
 
 Findings on the drawn core
 --------------------------
 
 A third reading, after the core and the replica were drawn, found R25 to
 R31. R25 to R30 concern the cancellation on the drawn core and its
-calibration and are not closed yet; R31 is the sign-off run's time.
+calibration. R25 and R26 are fixed on the drawn view, R27 and R30 are
+checked and stand in signoff/pending, and R28 and R29 name the next work on
+the calibration's tracking; R31 is the sign-off run's time.
 
 .. list-table::
    :header-rows: 1
@@ -432,6 +434,77 @@ calibration and are not closed yet; R31 is the sign-off run's time.
      - Severity
      - Fix, or reason for none
      - Covered by
+   * - R25
+     - tt, code 28, extracted core: depth 0.59 dB. signoff's extraction
+       writes each RF finger as its own device, and the kit's RF card gives
+       every device of fewer than three fingers a 40 nm longer gate-charge
+       length, so each extracted M1 finger carries about 30% more gate
+       charge than a finger of the drawn three-finger cell.
+     - serious
+     - Fixed: ``make drawn`` writes the drawn view (signoff's extraction with
+       the RF fingers regrouped into the drawn cells, every capacitor kept),
+       and signoff signs off on it through its ``extracted`` key; the feeds
+       bench and rf_gate_feeds are gone. The input match was re-centred on it
+       (Lg 4.8 nH).
+     - The RF rows (s21, nf, s11, k) at every corner in the sign-off run of
+       3df75cb (2026-12-25); lna_core's own sign-off (drawn_core); tests/test_drawn.py
+   * - R26
+     - The schematic's 7.03 dB at tt rested on 20 fF of estimated wire load
+       on g, x and y; the native IM3 turned by 30 to 60 degrees with them
+       while the aux's term kept its phase.
+     - serious
+     - Fixed at tt: the decomposition on the drawn view showed the 2f
+       interaction as the part that follows the passives, and Lt 0.4 nH
+       turns it until the native IM3 is nearly real (depth 8.25 dB at the
+       best code, 5.10 dB at the parked code). The sensitivity record gives
+       the depth with 20 fF on g, x and y, x's extracted capacitance at 0.8
+       and 1.2, and Ct, Cc and Rs at +-10%.
+     - ``make decompose``, ``make sensitivity`` (cancellation note,
+       Decomposition of the drawn core, Attempts on the drawn view and
+       Sensitivity on the drawn view); aux_depth at tt in the sign-off run
+       of 3df75cb (2026-12-25)
+   * - R27
+     - Depth at the parked code -4.76 dB at ss_cold and -2.88 dB at ss_hot
+       on the extracted core: the native IM3 is compressive at 1.08 V on
+       slow devices.
+     - serious
+     - Not fixed after three attempts (cancellation note, Attempts on the
+       drawn view): the compression follows M2's headroom at 1.08 V (the
+       same devices at 1.2 V are nearly free of it), a twice-wider M4 takes
+       40% of it away, and neither I2 nor the 2f termination helps. The next
+       work is an output bias that holds y lower at ss_cold. Pending as
+       aux_depth_parked and aux_depth_corners.
+     - aux_depth_parked at every corner in the sign-off run of 3df75cb (2026-12-25)
+   * - R28
+     - The replica's reference is a copy of iref, not a fraction of the main
+       branch current, so the trip does not follow the supply or the bias.
+     - serious
+     - Open. The next work, on the calibration's tracking: a reference taken
+       as a set fraction of the main branch current at its operating point,
+       with tt at 1.08 and 1.32 V added to the crossings.
+     - cal_code and cal_code_mismatch (pending)
+   * - R29
+     - The DAC window runs out at the hot end, and ff_hot's cal_code passed
+       with both codes on the rail.
+     - moderate
+     - Open. The next work, with R28: a window that holds the null at every
+       corner and from -40 to 125 C with two codes to spare, and a
+       whole-bench figure that says when the parked or the model's best code
+       sits on 0 or 31. On the drawn view with Lt 0.4 nH the null at tt lies
+       near code 25 and the model's best at 27.
+     - dac_window_hot (pending), ``make sweep``
+   * - R30
+     - The model's best code on the drawn core was never checked on
+       transistors.
+     - moderate
+     - Checked, not closed: the model bench runs the transistor two-tone at
+       the model's best code as well as at the parked code and prints both
+       errors (row model_agreement_best), and the 32-code transistor sweep at
+       tt on the drawn view stands against the model's curve. The model's
+       best (27) lies three codes above the transistors' (24), 3.46 dB
+       apart at 27; pending as model_agreement_best.
+     - model_agreement and model_agreement_best in the sign-off run of
+       3df75cb (2026-12-25); the cancellation note (The model on the drawn view)
    * - R31
      - The last clean-clone CI took 108 min wall and 532 CPU-min on 8
        cores. One whole run at tt took 862 s of CPU, 505 s of it in the

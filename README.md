@@ -1,11 +1,11 @@
 # Kayfold
 
-Kayfold is a 5.2 GHz folded-cascode low-noise amplifier for the 5 GHz receiver of a wireless medical telemetry chip, on IHP SG13G2 with sg13_lv devices at 1.2 V. An NMOS common-source input with inductive degeneration drives a PMOS common-gate stage through a fold node x. A series trap tuned near the second harmonic keeps x quiet at 2f, and a lower-ratio L-C match takes y to 50 ohm, so that the core's own IM3 is expansive. A bank of weak-inversion auxiliary NMOS units on x, driven from x through a capacitor, adds a cubic term of the opposite sign for a small share of the output current. Its bias drifts with process and temperature, so a start-up calibration finds it at every power-up: a 5-bit rppd resistor-string DAC on an aux-type diode sets the aux gate, a replica of 48 aux units draws its current through an rhigh resistor, the reference draws a copy of iref through an rsil resistor, so that their ratio sets how the target follows temperature, and a StrongARM comparator behind a preamplifier compares the two drops, and a SystemVerilog SAR runs the search on a 20 MHz clock, parks the code and powers the comparator down. M1, M2 and the aux use the kit's RF device model (rfmode = 1), written as one instance for each gate feed. The product works from 1.08 to 1.32 V and from -40 to 125 C.
+Kayfold is a 5.2 GHz folded-cascode low-noise amplifier for the 5 GHz receiver of a wireless medical telemetry chip, on IHP SG13G2 with sg13_lv devices at 1.2 V. An NMOS common-source input with inductive degeneration drives a PMOS common-gate stage through a fold node x. A series termination on x (Ct, Rt and Lt, resonant near 15 GHz) sets the second-order interaction at 2f so that the core's own IM3 is nearly real at tt, and a lower-ratio L-C match takes y to 50 ohm. A bank of weak-inversion auxiliary NMOS units on x, driven from x through a capacitor, adds a cubic term of the opposite sign for a small share of the output current. Its bias drifts with process and temperature, so a start-up calibration finds it at every power-up: a 5-bit rppd resistor-string DAC on an aux-type diode sets the aux gate, a replica of 48 aux units draws its current through an rhigh resistor, the reference draws a copy of iref through an rsil resistor, so that their ratio sets how the target follows temperature, and a StrongARM comparator behind a preamplifier compares the two drops, and a SystemVerilog SAR runs the search on a 20 MHz clock, parks the code and powers the comparator down. M1, M2 and the aux use the kit's RF device model (rfmode = 1), written as one instance for each gate feed. The product works from 1.08 to 1.32 V and from -40 to 125 C.
 
 ```
  rfin --Lg--Cin--+ M1 gate (vb1 via rhigh)        vdd_rf --Ld--+ x (fold node)
                  M1 drain (10 instances) --------------------+
-                 M1 source --Ls-- vss_rf                     +--Ct--Rt--+ t --Lt-- vss_rf   (2f trap)
+                 M1 source --Ls-- vss_rf                     +--Ct--Rt--+ t --Lt-- vss_rf   (2f termination)
                                                              |
                                                              +-- M2 (PMOS CG, 10 instances, gate vb2) --+ y --Co-- rfout
                                                              |                                          |
@@ -91,7 +91,7 @@ The top pins are rfin and rfout (50 ohm, AC coupled inside), vdd and vss, iref (
 
 ## Layout
 
-The LNA core and the replica are drawn by one short gdstk script each, which places the kit's PCells one at a time and draws the wiring for that block. `make gds` writes build/gds/lna_core.gds and build/gds/aux_replica.gds (not committed). Each block has a configuration of kind analog of its own, with zero DRC errors, an LVS match and one row on the block alone at the five corners; signoff/kayfold.toml simulates both as extracted (capacitance only) in every bench.
+The LNA core and the replica are drawn by one short gdstk script each, which places the kit's PCells one at a time and draws the wiring for that block. `make gds` writes build/gds/lna_core.gds and build/gds/aux_replica.gds (not committed). Each block has a configuration of kind analog of its own, with zero DRC errors, an LVS match and one row on the block alone at the five corners; signoff/kayfold.toml simulates both as extracted (capacitance only) in every bench, the core as its drawn view.
 
 | Block | Script | Configuration | Row on the block alone |
 |---|---|---|---|
@@ -106,7 +106,7 @@ In the core, M1, the aux bank and M2 sit in one column, with the fold node x as 
 
 Two of the kit's rules are also measured by the project's own script, `python3 -m kayfold.rules` (kayfold/rules.py), which signoff/kayfold.toml runs as the command bench rules: every part of an N+ area outside a well within 20 um of a substrate tie (LU.b), and the spaces beside wide lines on Metal1 to Metal5 and TopMetal2 (M1.e, Mn.e, Mn.f, TM2.bR). Each count is a row with a maximum of 0.
 
-The extraction gives every finger of an RF device a device of its own, with rfmode = 1 and pre_layout = 0, so the RF model's one gate resistance an instance goes to every finger. The bench feeds (benches/feeds.py) puts back one gate resistance a drawn feed and judges S21, NF, S11 and K again; the item stands in signoff/pending under rf_gate_feeds.
+signoff's extraction writes every finger of an RF device as a device of its own, and the kit's RF model gives such a device a longer gate-charge length and a gate resistance of its own. `make drawn` therefore writes the drawn view, build/drawn/lna_core.spice (not committed): signoff's extraction (`signoff extract layout/extract.toml lna_core`) with the RF fingers regrouped into the schematic's instances by kayfold/drawn.py, every extracted capacitor and every other device kept. signoff/lna_core.toml and signoff/kayfold.toml sign off on it through signoff's `extracted` key, which checks it against the schematic and Magic's capacitance, and every bench on lna_core simulates it.
 
 ## Using it
 
@@ -115,8 +115,9 @@ Two commands do all the set-up and work on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make` | builds the sizing tables and the SAR, then runs the whole-circuit bench at tt and prints its figures |
-| `make test` | what CI runs: tables, SAR build, the GDS, the pytest tests, the pending list, then `make signoff`: `signoff run` on signoff/kayfold.toml, with the runs on signoff/lna_core.toml and signoff/aux_replica.toml beside it, whose logs follow its own |
+| `make test` | what CI runs: tables, SAR build, the GDS and the drawn view, the pytest tests, the pending list, then `make signoff`: `signoff run` on signoff/kayfold.toml, with the runs on signoff/lna_core.toml and signoff/aux_replica.toml beside it, whose logs follow its own |
 | `make gds` | the two layouts, from layout/lna_core.py and layout/aux_replica.py |
+| `make drawn` | the two layouts and the core's drawn view, build/drawn/lna_core.spice, which every bench on lna_core simulates |
 | `make png` | the layout pictures in doc/ |
 | `make sar_bench` | the SAR's self-checking testbench and reset test in Icarus, as signoff runs them |
 | `make sar_flow` | the SAR through the stock OpenROAD flow and its timing at the slow and fast corners, and the flow's picture in doc/ |
@@ -125,6 +126,7 @@ Two commands do all the set-up and work on a fresh machine:
 | `make contribution` | the aux's contribution at -40 dBm a tone at tt for the datasheet, outside CI |
 | `make study` | the calibration tracking study, outside CI (about 15 minutes on 8 cores) |
 | `make decompose` | the IM3 decomposition of the drawn core at tt with typical, wcs and bcs passives and at ss_cold, with the native IM3's turn under 20 fF on g, x and y at tt, outside CI (about 14 minutes on 3 cores) |
+| `make sensitivity` | the depth at tt at the base case's best code with 20 fF on g, x and y, x's extracted capacitance at 0.8 and 1.2, and Ct, Cc and Rs at -10% and +10%, outside CI (about 19 minutes on 4 cores) |
 | `make law` | the reference law study: the model's best code and the calibration path's trip point at the five corners, sf, fs and -40 to 125 C at tt, outside CI (about 40 minutes on 8 cores) |
 | `make law_check` | transistor two-tone sweeps at tt -40 C, tt 125 C and ff_cold that check the law, outside CI (about 20 minutes each) |
 | `make crossings` | each block's shortest bench at sf, fs and the slow-cold, fast-hot-low-supply and crossed-passive corners, outside CI |
