@@ -82,7 +82,7 @@ sweep: drawn
 # (whole's cal_code at present) still leaves its plot, and the target fails at its end
 plots: sweep rtl
 	status=0; \
-	SWEEP_WORKERS=3 $(SIGNOFF) sim -j 1 --out build/datasheet/twotone --corner tt benches/sweep/sweep.toml twotone || status=1; \
+	SWEEP_STEP=1 SWEEP_WORKERS=3 $(SIGNOFF) sim -j 1 --out build/datasheet/twotone --corner tt benches/sweep/sweep.toml twotone || status=1; \
 	$(SIGNOFF) sim -j 3 --out build/datasheet/sparam --corner tt,ss_cold,ss_hot,ff_cold,ff_hot $(CONFIG) sparam || status=1; \
 	$(SIGNOFF) sim -j 3 --out build/datasheet/noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot $(CONFIG) noise || status=1; \
 	$(SIGNOFF) sim -j 1 --out build/datasheet/whole --corner tt --samples 0 $(CONFIG) whole || status=1; \

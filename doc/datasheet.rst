@@ -16,10 +16,10 @@ the calibration path off.
 
 The product works from 1.08 to 1.32 V and from -40 to 125 C. Every figure
 below is from a simulation, and the Source column says which view made it:
-the extracted layout (lna_core and aux_replica drawn and extracted with
-capacitance only, the other blocks as schematics with their estimated wire
-loads), the schematic, or the behavioural model fitted on the extracted
-view.
+the drawn view (lna_core and aux_replica drawn and extracted with
+capacitance only, the core's RF fingers regrouped into their drawn cells,
+the other blocks as schematics with their estimated wire loads), the
+schematic, or the behavioural model fitted on the drawn view.
 
 Pins
 ----
@@ -97,13 +97,11 @@ passives). The calibration rows add four fixed mismatch seeds at each corner.
 Electrical characteristics
 --------------------------
 
-Each row is the specification's. Worst is the worst figure over the corners
-the row is judged at, and the margin is its distance from the limit. Every
-figure in this table comes from the sign-off run ``signoff run
-signoff/kayfold.toml`` in ``.ci/run`` on a clean clone of commit d13b28f,
-2026-12-25. The same run on a clean clone of 95df279, the same day, gave
-every figure of the table again. Its analog figures are the same as those
-of the run on 56de20e, before the SAR's rows were added.
+Each row is the specification's, or the project's own where it says so.
+Worst is the worst figure over the corners the row is judged at, and the
+margin is its distance from the limit. Every figure in this table comes from
+the sign-off run ``signoff run signoff/kayfold.toml`` in ``.ci/run`` on a
+clean clone of commit bed7108, 2026-12-25, with lna_core as its drawn view.
 
 .. list-table::
    :header-rows: 1
@@ -116,94 +114,112 @@ of the run on 56de20e, before the SAR's rows were added.
      - Source
    * - S21 at 5.2 GHz, worst of codes 0, 16 and 31
      - at least 10 dB
-     - 10.89 dB
+     - 12.08 dB
      - ss_cold
-     - 0.89 dB
-     - extracted layout
+     - 2.08 dB
+     - drawn view
    * - Noise figure at 5.2 GHz
      - at most 5 dB
      - 2.90 dB
      - ss_hot
      - 2.10 dB
-     - extracted layout
+     - drawn view
    * - S11 from 5.15 to 5.35 GHz
      - at most -8 dB
-     - -10.00 dB
-     - ff_hot
-     - 2.00 dB
-     - extracted layout
+     - -13.17 dB
+     - ss_hot
+     - 5.17 dB
+     - drawn view
    * - Rollett K from 0.1 to 20 GHz
      - above 1
-     - 2.07
-     - ff_hot
-     - 1.07
-     - extracted layout
+     - 3.36
+     - ff_cold
+     - 2.36
+     - drawn view
    * - IIP3 after calibration, worse sideband, -30 dBm a tone
      - at least -7 dBm
-     - -1.68 dBm
+     - -2.11 dBm
      - ss_cold (code 18)
-     - 5.32 dB
-     - extracted layout
+     - 4.89 dB
+     - drawn view
    * - Gain of a -40 dBm tone after calibration, whole circuit, tt
      - at least 10 dB
-     - 12.36 dB
+     - 13.41 dB
      - tt
-     - 2.36 dB
-     - extracted layout
+     - 3.41 dB
+     - drawn view
    * - The same at every corner
      - at least 10 dB
-     - 10.97 dB
+     - 12.03 dB
      - ss_hot
-     - 0.97 dB
-     - extracted layout
+     - 2.03 dB
+     - drawn view
    * - Enable to done
      - at most 4 us
      - 3.2475 us
-     - ss_hot
+     - ss_cold
      - 0.75 us
-     - extracted layout
+     - drawn view
    * - Enable to done, four mismatch seeds at each corner
      - at most 4 us
      - 3.2475 us
-     - ss_cold seed 2
+     - ss_hot seed 3
      - 0.75 us
-     - extracted layout
+     - drawn view
    * - Parked code from the model's best-IIP3 code
      - at most 1 LSB
-     - 31 LSB
-     - ss_hot
-     - missed by 30 LSB
-     - model and extracted layout
+     - 18 LSB
+     - ss_cold
+     - missed by 17 LSB
+     - model and drawn view
    * - The same at four mismatch seeds at each corner
      - at most 1 LSB
-     - 31 LSB
+     - 23 LSB
      - ss_hot seed 1
-     - missed by 30 LSB
-     - model and extracted layout
+     - missed by 22 LSB
+     - model and drawn view
    * - Power at tt after calibration, comparator off
      - at most 10 mW
      - 8.95 mW
      - tt
      - 1.05 mW
-     - extracted layout
-   * - Model IIP3 against the transistors at tt
+     - drawn view
+   * - Model IIP3 against the transistors at tt, parked code
      - within 3 dB
-     - 0.70 dB
+     - 2.49 dB
      - tt
-     - 2.30 dB
-     - model and extracted layout
+     - 0.51 dB
+     - model and drawn view
+   * - The same at the model's best code (own row)
+     - within 3 dB
+     - 3.46 dB
+     - tt
+     - missed by 0.46 dB
+     - model and drawn view
+   * - Depth at the parked code against the aux's gate at 0 V (own row)
+     - at least 0 dB
+     - -5.84 dB
+     - ss_cold (code 18)
+     - missed by 5.84 dB
+     - drawn view
+   * - Goal: the same at tt
+     - at least 6 dB
+     - 5.10 dB
+     - tt (code 28)
+     - missed by 0.90 dB
+     - drawn view
    * - Stretch: IIP3 at tt
      - at least 0 dBm
-     - 2.82 dBm
+     - 7.22 dBm
      - tt
-     - 2.82 dB
-     - extracted layout
+     - 7.22 dB
+     - drawn view
    * - Stretch: noise figure at tt
      - at most 3.5 dB
-     - 2.19 dB
+     - 2.23 dB
      - tt
-     - 1.31 dB
-     - extracted layout
+     - 1.27 dB
+     - drawn view
    * - SAR testbench, failed checks
      - 0
      - 0
@@ -236,13 +252,14 @@ of the run on 56de20e, before the SAR's rows were added.
      - routed SAR
 
 The code rows are missed, and stay open. The calibration parks within 1 LSB
-of the model's best code at ff_cold (1 LSB) and ff_hot (0), but not at tt
-(6), ss_cold (18) or ss_hot (31), and 15 of the 20 mismatch seeds miss (tt 1
-to 8 LSB, ff_cold 3 to 10, ss 17 to 31, ff_hot 0). On the drawn core the
-aux's null is gone at tt, and at the ss corners the core's own IM3 is
-compressive, so there is no null for the calibration to find (IM3
-cancellation, The drawn core; Calibration, Attempts at the ss corners). The
-IIP3 row holds at every corner without it.
+of the model's best code at tt (28 against 27) and ff_hot (31 against 31),
+but not at ss_cold (18 against 0), ss_hot (31 against 18) or ff_cold (22
+against 18), and 16 of the 20 mismatch seeds miss (tt 3 to 6 LSB, ff_cold 5
+to 8, ss 14 to 23, ff_hot 0). At the slow corners the core's own IM3 is
+compressive or in quadrature, so there is no null for the calibration to
+find, and the aux at the parked code makes IM3 worse there (IM3
+cancellation, Attempts on the drawn view). The IIP3 row holds at every
+corner with 4.89 dB to spare.
 
 Figures by corner, same run:
 
@@ -256,29 +273,29 @@ Figures by corner, same run:
      - ff_cold
      - ff_hot
    * - S21 (dB), worst code
-     - 12.34
-     - 10.89
-     - 11.04
-     - 12.97
-     - 13.00
+     - 13.40
+     - 12.08
+     - 12.12
+     - 14.07
+     - 13.96
    * - Noise figure (dB)
-     - 2.19
-     - 2.04
+     - 2.23
+     - 1.99
      - 2.90
-     - 1.77
-     - 2.67
+     - 1.81
+     - 2.77
    * - S11 in band (dB)
-     - -11.46
-     - -12.96
-     - -10.22
-     - -12.75
-     - -10.00
+     - -14.77
+     - -13.97
+     - -13.17
+     - -16.16
+     - -13.32
    * - Rollett K, least
-     - 2.50
-     - 3.18
-     - 3.23
-     - 2.12
-     - 2.07
+     - 3.64
+     - 3.78
+     - 4.07
+     - 3.36
+     - 3.48
    * - Parked code
      - 28
      - 18
@@ -286,17 +303,23 @@ Figures by corner, same run:
      - 22
      - 31
    * - IIP3 at the parked code (dBm)
-     - 2.82
-     - -1.68
-     - 1.02
-     - 3.38
-     - 4.30
+     - 7.22
+     - -2.11
+     - 2.70
+     - 6.01
+     - 8.68
+   * - Depth at the parked code (dB)
+     - +5.10
+     - -5.84
+     - -3.62
+     - +3.70
+     - +5.04
    * - Gain after calibration (dB)
-     - 12.36
-     - 11.54
-     - 10.97
-     - 13.26
-     - 12.97
+     - 13.41
+     - 12.71
+     - 12.03
+     - 14.33
+     - 13.93
    * - Supply power (mW)
      - 8.95
      - 6.28
@@ -304,26 +327,24 @@ Figures by corner, same run:
      - 11.13
      - 12.58
    * - Enable to done (us)
-     - 3.2474
-     - 3.2475
-     - 3.2475
-     - 3.2474
-     - 3.2474
+     - 3.24745
+     - 3.24755
+     - 3.24751
+     - 3.24739
+     - 3.24740
    * - Model's best code
-     - 22
+     - 27
      - 0
-     - 0
-     - 21
+     - 18
+     - 18
      - 31
 
 The power limit applies at tt only. At 1.32 V the branch currents rise with
 the supply, and the ff corners draw 11.1 and 12.6 mW.
 
-The RF device model gives each extracted finger of M1, M2 and the aux its
-own gate resistance, where the layout draws one feed for several fingers.
-The bench feeds puts back one gate resistance for each drawn feed, and gives
-S21 of 10.70 dB (ss_cold), NF 3.04 dB (ss_hot), S11 -10.30 dB and K 2.43
-(ff_hot) in the same run.
+lna_core is judged as drawn: signoff's extraction with the RF fingers
+regrouped into the drawn cells, so that each carries the gate charge and the
+gate resistance of its drawn feed (IM3 cancellation, The drawn view).
 
 Calibration
 -----------
@@ -356,8 +377,8 @@ replica and the reference are switched off and done rises.
      - 3.2 us plus the enable phase
 
 done therefore rises 3.2 us after the first clock edge that follows en, and
-at most 3.25 us after en itself. The whole-circuit runs measured 3.2474 to
-3.2475 us at every corner and seed. Taking en low clears the SAR at once,
+at most 3.25 us after en itself. The whole-circuit runs measured 3.24739 to
+3.24755 us at every corner and seed (sign-off run of bed7108). Taking en low clears the SAR at once,
 and its next rise starts a new search.
 
 .. image:: datasheet_calibration.png
@@ -390,46 +411,48 @@ would raise IIP3 without any cancellation, so IIP3 is not used for this.
      - Run
    * - -30 dBm
      - 28
-     - 15.24 dBm
-     - 14.65 dBm
-     - 0.59 dB
-     - 0.59 and 0.59 dB
-     - iip3 bench at tt, sign-off run of d13b28f
+     - 20.58 dBm
+     - 15.49 dBm
+     - 5.10 dB
+     - 7.20 and 4.42 dB
+     - iip3 bench at tt, sign-off run of bed7108
    * - -40 dBm
      - 28
-     - 15.48 dBm
-     - 14.38 dBm
-     - 1.11 dB
-     - 1.11 and 1.40 dB
-     - ``signoff sim --corner tt --samples 0 benches/datasheet/contribution.toml contribution``, 2026-12-25
+     - 24.75 dBm
+     - 14.73 dBm
+     - 10.02 dB
+     - 13.73 and 9.58 dB
+     - ``make contribution`` (``signoff sim --corner tt --samples 0 benches/datasheet/contribution.toml contribution``), 2026-12-25, circuits of bed7108
 
 The two-tone runs at -30 dBm use a 1 ps step, and those at -40 dBm a 0.5 ps
 step and reltol 1e-6, since their IM3 lies near the simulator's floor. Both
-are on the extracted core at tt, extracted replica, parked code 28.
+are on the drawn view at tt, extracted replica, parked code 28. The aux's
+gain cost is 0.29 dB at -30 dBm and 0.28 dB at -40 dBm.
 
-On the schematic of the same circuit the aux gave 7.03 dB at -30 dBm. Once
-the core is drawn and extracted, its own IM3 turns by about 45 degrees on
-both sidebands, and the aux can only reach the part of it that is in phase
-with its own term. The goal of 6 dB at tt is therefore missed, and the
-remedy is a core whose native IM3 the aux can reach (IM3 cancellation, The
-drawn core).
+The calibration parks four codes above the aux's null at tt, which lies at
+code 24 on transistors, where the depth at -30 dBm is 9.83 dB (IM3
+cancellation, Sensitivity on the drawn view). The goal of 6 dB at the parked
+code is therefore missed by 0.90 dB. At the slow corners the core's own IM3
+is compressive or in quadrature and the aux at the parked code makes IM3
+worse (-5.84 dB at ss_cold, -3.62 dB at ss_hot), while ff_cold and ff_hot
+keep 3.70 and 5.04 dB (Electrical characteristics, figures by corner).
 
 Main curves
 -----------
 
 The curves come from the commands of ``make sweep`` and ``make plots``, run
-one by one on 2026-12-25 on commit 1182bc5 with this datasheet's benches
-added but no circuit changed.
-benches/datasheet/plots.py makes them from the run folders, and its
-docstring lists the commands.
+on 2026-12-25 on the circuits of bed7108, except the transistor two-tone
+sweep, which ran on 3df75cb's, the same circuits, with every code
+(``SWEEP_STEP=1``). benches/datasheet/plots.py makes them from the run
+folders, and its docstring lists the commands.
 
 .. image:: datasheet_sparam.png
    :width: 600
 
-S21 and S11 at code 31 on the extracted core, at the five corners, from the
+S21 and S11 at code 31 on the drawn view, at the five corners, from the
 sparam bench. The band is shaded, and the limits are drawn dashed. S21 peaks
-near 5.2 GHz at 12.3 dB at tt, and S11 stays below -10 dB across the band at
-every corner.
+near 5.2 GHz at 13.4 dB at tt and 12.1 dB at the slow corners, and S11 stays
+below -13 dB across the band at every corner.
 
 .. image:: datasheet_noise.png
    :width: 600
@@ -442,24 +465,19 @@ Noise figure at code 31 against frequency, from the noise bench, with a
    :width: 600
 
 IIP3 against the aux code at tt, -30 dBm a tone: the model on both
-sidebands and transistor two-tone runs of kayfold_analog at a fixed code.
-The model's best code is 22 (3.99 dBm on the worse sideband) and the
-transistors' is 21 (3.221 dBm, and 22 gives the same to three decimals), so the
-model reads 0.77 dB high at the peak. The calibration parks on 28, where
-the transistors give 2.82 dBm in the sign-off run. The whole window moves
-IIP3 by only 1 dB on the drawn core, which is the aux's small contribution
-seen from the input.
+sidebands and transistor two-tone runs of kayfold_analog at every code. The
+transistors' best code is 24 (11.82 dBm) and the model's 27 (11.60 dBm on
+the worse sideband), and both curves have one maximum. The calibration
+parks on 28, where the transistors give 7.22 dBm.
 
 .. image:: datasheet_temperature.png
    :width: 600
 
 The model over temperature at tt and 1.2 V, in 15 C steps from -40 to
 125 C (Model sweep over corners and temperature). The best code rises from
-13 at -40 C to 25 at 65 C and more. The code that the calibration path
-predicts, from the trip point of the drawn replica, lies 5 to 7 LSB above
-it at every temperature, and reaches the top of the window at 50 C. The
-IIP3 at the predicted code is 0.2 to 0.5 dB below the best from 5 C up,
-and 0.7 to 1.1 dB below it from -10 C down.
+15 at -40 C to 31 at 65 C and above, where the null leaves the window. The
+code that the calibration path predicts lies 1 LSB above it from 20 to 50 C
+and 2 to 5 LSB above it below 20 C.
 
 Layout
 ------

@@ -130,6 +130,16 @@ Input match off on the drawn view
   3.75 to 4.8 nH, which puts S11 at -13.7 dB or lower at every corner for
   an NF of 2.95 dB at ss_hot, the worst corner.
 
+Fault that broke the layout's match
+  The planted substrate-tie fault moved M4's tie strip 28 um down, which also
+  took M4's source off vss, since its Metal1 strap met vss only through the
+  tie. While the sign-off run simulated its own extraction this went
+  unnoticed, but once the fault's build had to write the drawn view,
+  ``signoff extract`` refused the layout (17 nets against 16) and the fault
+  counted as an error (sign-off run of 3df75cb, 2026-12-25). The patch now
+  adds a Metal1 bridge from M4's source strap to the vss track, so that the
+  layout still matches and only LU.b fails.
+
 Model fit slow on the extracted core
   One whole run at tt with its model fit took more than 35 minutes on the
   first drawn core (``signoff sim signoff/kayfold.toml whole --corner tt``),

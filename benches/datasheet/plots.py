@@ -4,7 +4,7 @@
 The inputs are made by these commands (the Makefile's sweep and plots targets):
     signoff sim -j 3 --out build/sweep/model benches/sweep/sweep.toml model
     signoff sim -j 3 --out build/sweep/trip benches/sweep/sweep.toml trip
-    SWEEP_WORKERS=3 signoff sim -j 1 --out build/datasheet/twotone --corner tt benches/sweep/sweep.toml twotone
+    SWEEP_STEP=1 SWEEP_WORKERS=3 signoff sim -j 1 --out build/datasheet/twotone --corner tt benches/sweep/sweep.toml twotone
     signoff sim -j 3 --out build/datasheet/sparam --corner tt,ss_cold,ss_hot,ff_cold,ff_hot signoff/kayfold.toml sparam
     signoff sim -j 3 --out build/datasheet/noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot signoff/kayfold.toml noise
     signoff sim -j 1 --out build/datasheet/whole --corner tt --samples 0 signoff/kayfold.toml whole

@@ -19,56 +19,68 @@ Kayfold is a 5.2 GHz folded-cascode low-noise amplifier for the 5 GHz receiver o
 
 ## Results
 
-Every figure below was made by the sign-off run `signoff run signoff/kayfold.toml` inside `.ci/run` in a clean clone on 2026-12-25, on commit d13b28f, and again, with every figure the same, on commit 95df279, at the five locked corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 125 C, slow passives), ff_cold and ff_hot (1.32 V, -40 and 125 C, fast passives). In that run lna_core and aux_replica are their layouts, extracted with capacitance only, and the other blocks are schematics; M1, M2 and the aux use the kit's RF device model (rfmode = 1). The worst corner is named. The Source column says whether a figure comes from the extracted core, the schematic or the model. Every analog figure is the same as in the run on 56de20e, the commit before the SAR's bench and flow were added; the SAR rows are new in this run.
+Every figure below was made by the sign-off run `signoff run signoff/kayfold.toml` inside `.ci/run` in a clean clone on 2026-12-25, on commit bed7108, at the five locked corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 125 C, slow passives), ff_cold and ff_hot (1.32 V, -40 and 125 C, fast passives). In that run lna_core is its drawn view (signoff's extraction, capacitance only, with the RF fingers regrouped into the drawn cells; Layout) and aux_replica its extraction, and the other blocks are schematics; M1, M2 and the aux use the kit's RF device model (rfmode = 1). The worst corner is named. The same figures came from the run on 3df75cb, whose only failure was the substrate-tie fault's build (design failures, Fault that broke the layout's match).
 
 | Row | Limit | Worst | At | Best corner | Source | Status |
 |---|---|---|---|---|---|---|
-| S21 at 5.2 GHz, worst of codes 0, 16, 31 | at least 10 dB | 10.89 dB | ss_cold (code 31) | 13.00 dB (ff_hot) | extracted core and replica | met (schematic, last run: 10.155 dB) |
-| Noise figure at 5.2 GHz | at most 5 dB | 2.90 dB | ss_hot | 1.77 dB (ff_cold) | extracted core and replica | met |
-| S11, 5.15 to 5.35 GHz | at most -8 dB | -10.00 dB | ff_hot | -12.96 dB (ss_cold) | extracted core and replica | met |
-| Rollett K, 0.1 to 20 GHz | above 1 | 2.07 | ff_hot | 3.23 (ss_hot) | extracted core and replica | met (schematic: 4.10; design review, C13) |
-| The same four with one gate resistance a drawn feed (bench feeds) | as above | S21 10.70 dB, NF 3.04 dB, S11 -10.30 dB, K 2.43 | ss_cold, ss_hot, ff_hot, ff_hot | | extracted core, feeds restored | met; stands in for the tool row rf_gate_feeds |
-| IIP3 at the parked code, worse sideband | at least -7 dBm | -1.68 dBm | ss_cold (code 18) | 4.30 dBm (ff_hot, code 31) | extracted core and replica | met (tt 2.82 dBm at code 28) |
-| Depth: worse-sideband OIP3 at the parked code against the aux's gate at 0 V, -30 dBm a tone (goal at tt) | at least 6 dB | 0.59 dB at tt | | | extracted core and replica | missed, pending (schematic: 7.03 dB); 2.12 (ff_cold), 1.12 (ff_hot), -4.76 (ss_cold) and -2.88 dB (ss_hot) at the other corners |
-| Gain of a -40 dBm tone after calibration, whole circuit | at least 10 dB | 10.97 dB | ss_hot (code 31) | 13.26 dB (ff_cold) | extracted core and replica | met (tt 12.36 dB); at the mismatch seeds, where no row reads it, the whole bench no longer runs the tone (10.78 dB at ss_hot seed 3 in the sign-off run of 64d1c99) |
-| Enable to done | at most 4 us | 3.2475 us | every corner and seed | | extracted core and replica | met |
-| Power at tt after calibration | at most 10 mW | 8.95 mW | tt | | extracted core and replica | met |
-| Parked code within 1 LSB of the model's best | at most 1 LSB | 31 LSB | ss_hot | 0 (ff_hot) | model fitted on the extracted core, and the extracted core | met at ff_cold (1) and ff_hot; missed at tt (6), ss_cold (18) and ss_hot (31), and at 15 of 20 mismatch seeds (worst 31, ss_hot; tt 1 to 8, ff_cold 3 to 10, ff_hot 0); pending |
-| Model IIP3 against transistors at tt | within 3 dB | 0.70 dB | tt | | model fitted on the extracted core, and the extracted core | met (model 3.52 dBm, transistors 2.82 dBm at code 28; the model's best is 22) |
-| Stretch: IIP3 at tt | at least 0 dBm | 2.82 dBm | tt | | extracted core and replica | met |
-| Stretch: NF at tt | at most 3.5 dB | 2.19 dB | tt | | extracted core and replica | met |
-| Own rules: LU.b and wide-line spacing on both GDS | 0 of each | 0 | | | layouts | met; worst N+ to tie 6.0 um (lna_core) and 5.6 um (aux_replica) |
+| S21 at 5.2 GHz, worst of codes 0, 16, 31 | at least 10 dB | 12.08 dB | ss_cold | 14.07 dB (ff_cold) | drawn core, extracted replica | met, 2.08 dB of margin |
+| Noise figure at 5.2 GHz | at most 5 dB | 2.90 dB | ss_hot | 1.81 dB (ff_cold) | drawn core, extracted replica | met, 2.10 dB of margin |
+| S11, 5.15 to 5.35 GHz | at most -8 dB | -13.17 dB | ss_hot | -16.16 dB (ff_cold) | drawn core, extracted replica | met, 5.17 dB of margin |
+| Rollett K, 0.1 to 20 GHz | above 1 | 3.36 | ff_cold | 4.07 (ss_hot) | drawn core, extracted replica | met |
+| IIP3 at the parked code, worse sideband | at least -7 dBm | -2.11 dBm | ss_cold (code 18) | 8.68 dBm (ff_hot, code 31) | drawn core, extracted replica | met, 4.89 dB of margin (tt 7.22 dBm at code 28, ss_hot 2.70, ff_cold 6.01) |
+| Depth: worse-sideband OIP3 at the parked code against the aux's gate at 0 V, -30 dBm a tone (goal at tt) | at least 6 dB | 5.10 dB at tt | | | drawn core, extracted replica | missed, pending; 9.83 dB at the best code, 24 (make sensitivity) |
+| The same at every corner (own row aux_depth_parked) | at least 0 dB | -5.84 dB | ss_cold (code 18) | 5.10 dB (tt) | drawn core, extracted replica | missed at ss_cold and ss_hot (-3.62 dB, code 31), pending; ff_cold 3.70, ff_hot 5.04 dB |
+| Gain of a -40 dBm tone after calibration, whole circuit | at least 10 dB | 12.03 dB | ss_hot (code 31) | 14.33 dB (ff_cold) | drawn core, extracted replica | met (tt 13.41 dB) |
+| Enable to done | at most 4 us | 3.2475 us | every corner and seed | | drawn core, extracted replica | met |
+| Power at tt after calibration | at most 10 mW | 8.95 mW | tt | | drawn core, extracted replica | met |
+| Parked code within 1 LSB of the model's best | at most 1 LSB | 18 LSB | ss_cold | 0 (ff_hot) | model fitted on the drawn core, and the drawn core | met at tt (28 against 27) and ff_hot; missed at ss_cold (18 against 0), ss_hot (31 against 18) and ff_cold (22 against 18), and at 16 of 20 mismatch seeds (worst 23, ss_hot); pending |
+| Model IIP3 against transistors at tt, parked code | within 3 dB | 2.49 dB | tt | | model fitted on the drawn core, and the drawn core | met (model 9.71 dBm, transistors 7.22 dBm at code 28) |
+| The same at the model's best code (own row model_agreement_best) | within 3 dB | 3.46 dB | tt | | model fitted on the drawn core, and the drawn core | missed, pending (model 11.60 dBm, transistors 8.13 dBm at code 27; the transistors' best is 24) |
+| Stretch: IIP3 at tt | at least 0 dBm | 7.22 dBm | tt | | drawn core, extracted replica | met |
+| Stretch: NF at tt | at most 3.5 dB | 2.23 dB | tt | | drawn core, extracted replica | met |
+| Own rules: LU.b and wide-line spacing on both GDS | 0 of each | 0 | | | layouts | met |
 | SAR testbench: failed checks over 219 searches | 0 | 0 | | | RTL in Icarus | met |
 | SAR reset test: unknown outputs | 0 | 0 | | | RTL in Icarus | met |
 | SAR in the stock OpenROAD flow: violations after routing | 0 | 0 | | | routed SAR | met |
 | SAR setup slack, 5% derate | at least 0 | 28.94 ns | slow | 29.45 ns (fast) | routed SAR | met |
 | SAR hold slack, 5% derate | at least 0 | 0.116 ns | fast | 0.349 ns (slow) | routed SAR | met |
 
-The model's network, solved at three codes and carried to the others (note on IM3 cancellation, The model), agreed with one solved directly at code 24 within 0.0032 dB of IIP3 at every corner and seed, the worst at ss_cold seed 3 (whole.model_network_check_db), against the fit's own 0.02 dB.
+The model's network, solved at three codes and carried to the others (note on IM3 cancellation, The model), agreed with one solved directly at code 24 within 0.0049 dB of IIP3 at every corner and seed, the worst at ss_cold seed 4 (whole.model_network_check_db), against the fit's own 0.02 dB.
 
-The drawn blocks pass DRC and LVS in their own configurations (SIGNOFF PASS for lna_core, 25024 um2, S21 of the core alone met at every corner, and for aux_replica, 5947 um2, trip within 1 LSB of the schematic's at every corner).
+The technique's depth at each corner's parked code, beside the IIP3 row:
 
-Drawing the core cost the technique most of its depth. On the schematic of the same circuit the aux nulls both sidebands at tt with 7.03 dB of depth; on the extracted core the native IM3 turns by about 45 degrees on both sidebands, and that quadrature is out of the aux's reach, so the depth at tt is 0.59 dB. The wiring capacitance is not the cause, and the extracted devices themselves are (IM3 cancellation, The drawn core; design review, C16). The IIP3 row still holds at every corner, and the cancellation has to be realigned to the drawn core's native phase. With the null gone the model's best code at tt moved to 22 while the calibration parks on 28, so cal_code now misses at tt as well as at the ss corners, where there is no null to follow (calibration note). The planted fault "aux channel length doubled" fails cal_code at tt (24 LSB), ff_cold (16) and ff_hot (10), but at ss_cold and ss_hot it leaves the model's best on the parked code, and signoff cannot count it as caught while cal_code fails without it. The planted substrate-tie fault is caught by the own LU.b row, the M1-bias fault by s21, and the SAR polarity fault (a bit kept on the wrong comparator answer) by sar_bench, with 582 failed checks (SAR note, Bench).
+| Corner | Parked code | IIP3 (dBm) | Worse OIP3, parked (dBm) | Aux's gate at 0 V (dBm) | Depth (dB) |
+|---|---|---|---|---|---|
+| tt | 28 | 7.22 | 20.58 | 15.49 | +5.10 |
+| ss_cold | 18 | -2.11 | 10.45 | 16.29 | -5.84 |
+| ss_hot | 31 | 2.70 | 14.65 | 18.27 | -3.62 |
+| ff_cold | 22 | 6.01 | 20.34 | 16.64 | +3.70 |
+| ff_hot | 31 | 8.68 | 22.65 | 17.61 | +5.04 |
+
+The drawn blocks pass DRC and LVS in their own configurations (SIGNOFF PASS for lna_core, which signoff took through its `extracted` key as the drawn view, and for aux_replica).
+
+On the drawn view the cancellation works at tt and at the fast corners and not at the slow ones. The 2f termination (Lt 0.4 nH) turns the native IM3 nearly real at tt, where the aux's best code gives 9.83 dB of depth and every case of the sensitivity record keeps at least 4.06 dB (IM3 cancellation, Sensitivity on the drawn view). The calibration parks four codes above that null, so the parked depth is 5.10 dB, short of the 6 dB goal. At ss_cold and ss_hot the native IM3 is compressive or in quadrature, the weak-inversion aux only adds IM3, and the calibration parks it on; three attempts at the slow corners are recorded in the cancellation note (Attempts on the drawn view), and both rows stay pending. The planted fault "aux channel length doubled" fails cal_code at all five corners, but signoff cannot count it as caught while cal_code fails without it. The planted substrate-tie fault is caught by the own LU.b row, the M1-bias fault by s21, and the SAR polarity fault by sar_bench (SAR note, Bench).
 
 ## Run times
 
 | Run | Time | Source |
 |---|---|---|
-| One whole-circuit run on the extracted core and replica, with the KLU solver: calibration and the tone's gain window | 381 to 396 s of ngspice analysis time, with eight or more runs sharing 8 cores | the whole bench's analysis_s at the five corners in the sign-off run of 2026-12-25 on 95df279 (378 to 497 s on d13b28f, 350 to 399 s on 56de20e) |
-| The same to the parked code only, at a mismatch seed | 186 to 280 s | the same run, at every seed (228 to 363 s on d13b28f, 187 to 298 s on 56de20e) |
+| One whole-circuit run on the drawn core and the extracted replica, with the KLU solver: calibration and the tone's gain window | 236 to 287 s of ngspice analysis time, with eight or more runs sharing 8 cores | the whole bench's analysis_s at the five corners in the sign-off run of 2026-12-25 on bed7108 (381 to 396 s on 95df279, on signoff's finger view) |
+| The same to the parked code only, at a mismatch seed | 144 to 200 s | the same run, at every seed (186 to 280 s on 95df279) |
 | The model's fit at tt on the extracted core, on one thread | 56 s of CPU without the coils (as the whole bench runs it) and 60 s with them (as the model bench runs it), against 480 s before | the fit of 56de20e on an idle machine and the fit deck of 038e119 beside five other runs, on the same netlist, 2026-12-25 (note on IM3 cancellation, The fit's cost) |
 | One two-tone run of kayfold_analog at 1 ps on the RF model | about 2 min on one thread on the schematic, about 6 min on the extracted core | iip3 bench at tt, 2026-12-24, on each |
-| The iip3 bench at tt: calibration to the parked code, then its three two-tone runs side by side | 7 min 42 s wall, 15 min of CPU | `signoff sim signoff/kayfold.toml iip3 --corner tt --samples 0`, 2026-12-25, on 0671a71 |
-| Model bench at tt: calibration and fit side by side, then one two-tone run | 361 s wall (488 s on d13b28f, 356 s on 56de20e), against 24 min 35 s before the fit was cut | the model bench's run time in the sign-off run of 2026-12-25 on 95df279, from its run folder's first and last file times; before, `signoff sim signoff/kayfold.toml model --corner tt` on 038e119 |
-| CI, `.ci/run` in a clean clone, the three sign-off runs included | 37 min 37 s wall, 198 min of CPU (194 user, 4 system), on 8 cores; the whole design's checks 25 min 6 s, the planted faults' reruns 12 min 4 s | `time bash .ci/run` with an empty HOME, 2026-12-25, on commit 95df279; SIGNOFF PASS lna_core and aux_replica, SIGNOFF OPEN kayfold, exit 0, 353 pytest tests passed. On d13b28f, with the same benches, it took 49 min 3 s wall and 249 min of CPU (checks 30 min 27 s, faults 18 min 13 s); on 56de20e, before the SAR's bench, flow and fault, 37 min 32 s wall and 200 min of CPU (checks 24 min 40 s, faults 12 min 32 s) |
+| The iip3 bench at tt: calibration to the parked code, then its three two-tone runs side by side | 6 min 48 s wall | iip3 at tt in the sign-off run of 2026-12-25 on bed7108, from its run folder's first and last file times (7 min 42 s alone on 0671a71, on signoff's finger view) |
+| Model bench at tt: calibration and fit side by side, then the two-tone runs at the parked and the model's best code side by side | 300 s wall (361 s on 95df279 with one two-tone run) | the model bench's run time in the sign-off run of 2026-12-25 on bed7108 |
+| CI, `.ci/run` in a clean clone, the three sign-off runs included | 28 min 1 s wall, 149 min of CPU (146 user, 3 system), on 8 cores; the whole design's checks 18 min 23 s, the planted faults' reruns 9 min 23 s | `time bash .ci/run` with an empty HOME, 2026-12-25, on commit bed7108; SIGNOFF PASS lna_core and aux_replica, SIGNOFF OPEN kayfold, exit 0, 457 pytest tests passed. On 3df75cb, the commit before, it took 28 min 40 s wall and 154 min of CPU and failed on the substrate-tie fault's build (design failures, Fault that broke the layout's match); on 95df279, on signoff's finger view, 37 min 37 s wall and 198 min of CPU |
 | The SAR's flow bench: the stock OpenROAD flow to its final stage on two cores, then one timing session for each corner | 80 s wall, the flow 1.3 min of it (111 s and 1.8 min on d13b28f) | sar_flow in the sign-off run of 2026-12-25 on 95df279, from its run folder's first and last file times; 68.8 s alone (`signoff sim signoff/kayfold.toml sar_flow --corner tt --samples 0 -j 2`, 2026-12-25) |
 | The SAR's testbench and reset test in Icarus | about 1 s | sar_bench in the same run |
 | `make sweep`: the model's fit with coils at 17 conditions, then the trip points, on 3 cores | 457 s and 373 s wall | the sweep's runs of 2026-12-25 (Model sweep over corners and temperature) |
 | Transistor two-tone sweep of 15 codes at tt on the drawn view, three workers | 22 min 51 s wall | `SWEEP_WORKERS=3 signoff sim -j 1 --out build/sweep/twotone --corner tt benches/sweep/sweep.toml twotone`, 2026-12-25 |
 | The aux's contribution at -40 dBm at tt: calibration, then two two-tone runs at 0.5 ps and reltol 1e-6 side by side | about 11 min wall | `make contribution`'s command, 2026-12-25 |
-| Transistor two-tone sweep over 32 codes at tt | about 30 min wall with four workers | `STUDY_WORKERS=4 signoff sim benches/study/study.toml study --corner tt_27`, 2026-12-24 |
+| Transistor two-tone sweep over 32 codes at tt on the drawn view, three workers | 25 min 52 s wall | `SWEEP_STEP=1 SWEEP_WORKERS=3 signoff sim -j 1 --out build/work/twotone_tt --corner tt benches/sweep/sweep.toml twotone`, 2026-12-25, beside the sensitivity run |
+| `make sensitivity`: six codes, then twelve cases of two two-tone runs, four workers | 18 min 52 s wall | 2026-12-25, on 660db23 with the Makefile's workers at 4 |
 
-The whole design's checks take 25 min 6 s of CI (run on 95df279). signoff then plants the four faults, each in a copy on two of the 8 cores, and the aux-length fault reruns the whole bench at the five corners, calibration and fit, which takes 12 min 4 s. In the run on d13b28f every analog bench took longer (the whole bench's analysis up to 497 s at a corner, against at most 396 s on 95df279 and 399 s on 56de20e), with the same figures; the benches did not change between d13b28f and 95df279, the slower run was not reproduced, and its cause was not found. The drawn blocks' sign-off runs go beside the whole design's. Each whole run fits the model beside its calibration transient, and at a mismatch seed, where its rows read only the calibration time and the code, it ends once the code is parked. The iip3 bench takes the IM3 slope (-35 against -30 dBm), which no row judges, at tt only; at the other corners it runs -30 dBm and the aux's gate at 0 V.
+The whole design's checks take 18 min 23 s of CI (run on bed7108). signoff then plants the four faults, each in a copy on two of the 8 cores; the circuit faults write their drawn view again (`make -B build/drawn/lna_core.spice`), and the aux-length fault reruns the whole bench at the five corners, calibration and fit, which takes 9 min 23 s. The benches run faster on the drawn view than on signoff's finger view (the whole bench's analysis 236 to 287 s against 381 to 396 s); the drawn view holds 44 RF instances where the finger view held 118 devices, which we take to be the cause, though no run isolated it. The drawn blocks' sign-off runs go beside the whole design's. Each whole run fits the model beside its calibration transient, and at a mismatch seed, where its rows read only the calibration time and the code, it ends once the code is parked. The iip3 bench takes the IM3 slope (-35 against -30 dBm), which no row judges, at tt only; at the other corners it runs -30 dBm and the aux's gate at 0 V.
 
 ## Blocks
 
