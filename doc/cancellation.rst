@@ -971,8 +971,7 @@ each case changes one thing: 20 fF from g, x or y to ground, every extracted
 capacitor on x scaled by 0.8 or 1.2, and Ct, Cc or Rs by 10% either way
 (through the instance's multiplier, which scales the MIM's capacitance and
 the rppd's resistance exactly). ``make sensitivity`` runs it at tt. The local
-changes at the time of the run were the Makefile's worker count (4) and the
-sweep bench's step, which this bench does not read.
+change at the time of the run was the Makefile's worker count (4).
 
 The depth at code 24, held in every case, from ``signoff sim -j 1 --out build/sensitivity --corner tt --samples 0 benches/sensitivity/sensitivity.toml sensitivity`` (``make sensitivity``) on 2026-12-25 at commit 660db23 with local changes, read from build/sensitivity/spec/sensitivity/tt/command.log. The least depth is +4.06 dB. The held code is the base case's best by the worse sideband's OIP3 (23.55 dBm at 23, 25.32 dBm at 24, 24.00 dBm at 25, 22.65 dBm at 26, 21.52 dBm at 27, 20.58 dBm at 28).
 

@@ -92,7 +92,7 @@ Rt too short to draw
 K fell on the drawn core
   On the schematic K stayed above 4 from 0.1 to 20 GHz at every corner. On
   the first drawn core its minimum moved to 20 GHz and fell to 1.49 at
-  ff_hot in the drawn_core bench and 1.62 at tt in sparam, because |S22|
+  ff_hot in the drawn_core bench and 1.62 at tt in sparam, because the magnitude of S22
   rose to 0.98 there and S12 by 4 dB. Taking the extracted capacitors out
   one pair at a time showed the cause, the 24.8 fF between x and y across
   M2, which bypasses the common gate. M2's sources now leave below the

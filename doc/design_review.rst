@@ -371,7 +371,7 @@ Later cases
    * - C13
      - Found on the drawn core: K's minimum moved to 20 GHz and fell from
        above 4 to 1.49 at ff_hot (drawn_core bench) and 1.62 at tt (sparam),
-       as |S22| rose to 0.98 there. Removing one pair of extracted
+       as S22 rose to 0.98 in magnitude there. Removing one pair of extracted
        capacitors at a time showed the cause, the 24.8 fF between x and y
        across M2; without it K's minimum is 4.97 at tt.
      - serious
@@ -455,8 +455,8 @@ the calibration's tracking; R31 is the sign-off run's time.
      - serious
      - Fixed at tt: the decomposition on the drawn view showed the 2f
        interaction as the part that follows the passives, and Lt 0.4 nH
-       turns it until the native IM3 is nearly real (depth 8.25 dB at the
-       best code, 5.10 dB at the parked code). The sensitivity record gives
+       turns it until the native IM3 is nearly real (depth 9.83 dB at the
+       best code, 24, and 5.10 dB at the parked code, 28). The sensitivity record gives
        the depth with 20 fF on g, x and y, x's extracted capacitance at 0.8
        and 1.2, and Ct, Cc and Rs at +-10%.
      - ``make decompose``, ``make sensitivity`` (cancellation note,
