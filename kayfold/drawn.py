@@ -14,7 +14,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from kayfold.netlist import MOS, NetlistError, mos_devices, records, subcircuit, with_body
+from kayfold.netlist import MOS, NetlistError, mos_devices, spice_number, subcircuit, with_body
 
 AREA_KEYS = ("ad", "as", "pd", "ps")
 
@@ -56,13 +56,10 @@ def _parameters(words):
 
 
 def _si(text, what):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
     try:
-        if text[-1:].lower() in scale:
-            return float(text[:-1]) * scale[text[-1].lower()]
-        return float(text)
-    except ValueError:
-        raise NetlistError(f"{what}: {text!r} is not a number") from None
+        return spice_number(text)
+    except NetlistError as error:
+        raise NetlistError(f"{what}: {error}") from None
 
 
 def _group(words):

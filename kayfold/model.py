@@ -9,6 +9,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.special import iv
 
+from kayfold import netlist
 from kayfold.rf import count_maxima
 from kayfold.wrdata import read_table
 
@@ -32,20 +33,16 @@ LOW, HIGH = (2, -1), (-1, 2)
 
 DEVICES = ("m1", "m2", "aux", "gate")
 
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
-            "meg": 1e6, "g": 1e9, "t": 1e12}
-
 
 class ModelError(ValueError):
     pass
 
 
 def spice_number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*",
-                         text.strip().lower())
-    if not match:
-        raise ModelError(f"{text!r} is not a SPICE number")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+    try:
+        return netlist.spice_number(text)
+    except netlist.NetlistError as error:
+        raise ModelError(str(error)) from None
 
 
 def tone_volts(dbm, ohm=SOURCE_OHM):

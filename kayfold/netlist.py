@@ -7,8 +7,22 @@ import re
 MOS = re.compile(r"^X\S*(\s+\S+){4}\s+sg13_(lv|hv)_(nmos|pmos)(\s|$)", re.I)
 
 
+# SPICE scale suffixes, atto as ngspice reads it
+SUFFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+            "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
 class NetlistError(RuntimeError):
     pass
+
+
+def spice_number(text):
+    """A SPICE value with its scale suffix (trailing unit letters ignored), such as 5u, 1meg or 2.2e-15."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnumkgt])?[a-z]*",
+                         text.strip().lower())
+    if not match:
+        raise NetlistError(f"{text!r} is not a number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
 def records(text):

@@ -2,7 +2,6 @@
 """The cancellation's depth at one held code on the drawn core, against its parasitics and its Ct, Cc and Rs."""
 
 import os
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -13,7 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 
 from kayfold import drawn  # noqa: E402
-from kayfold.netlist import NetlistError, subcircuit, with_body  # noqa: E402
+from kayfold.netlist import NetlistError, spice_number, subcircuit, with_body  # noqa: E402
+from kayfold.record import source_commit  # noqa: E402
 from kayfold.ngspice import SimulationError  # noqa: E402
 from kayfold.rf import MeasureError  # noqa: E402
 from kayfold.wholecircuit import BenchError, environment, twotone, twotone_figures  # noqa: E402
@@ -68,13 +68,10 @@ def cases():
 # netlist edits
 
 def _value(text, what):
-    scale = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
     try:
-        if text[-1:].lower() in scale:
-            return float(text[:-1]) * scale[text[-1].lower()]
-        return float(text)
-    except ValueError:
-        raise SensitivityError(f"{what}: {text!r} is not a number") from None
+        return spice_number(text)
+    except NetlistError as error:
+        raise SensitivityError(f"{what}: {error}") from None
 
 
 def _instance(line):
@@ -190,15 +187,7 @@ def misses(results):
 
 # runs
 
-def source_commit():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                              check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                                 capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise SensitivityError(f"no git commit to name: {error}") from None
-    return head + (" with local changes" if changed else "")
+
 
 
 def selected():
@@ -232,7 +221,7 @@ def main():
     folder, header, netlist, vdd = environment()
     workers = int(os.environ.get("SENSITIVITY_WORKERS", "2"))
     chosen = selected()
-    print(f"# commit {source_commit()}")
+    print(f"# commit {source_commit(SensitivityError)}")
     try:
         drawn.require_drawn(netlist, CORE)
         text = Path(netlist).read_text()

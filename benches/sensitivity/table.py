@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 
+from kayfold.record import simple_table  # noqa: E402
 from benches.sensitivity.sensitivity import FIELDS, MISS_DB, cases, depth_db  # noqa: E402
 
 LOG = Path("build/sensitivity/spec/sensitivity/tt/command.log")
@@ -124,13 +125,7 @@ def read_run(log, partial=False):
     return Run(commit, held, at_end, minimum, written, figures, searched, missing)
 
 
-def simple_table(header, rows):
-    widths = [max(len(line[index]) for line in rows + [header]) for index in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip() for line in rows]
-    lines.append(rule)
-    return "\n".join(lines)
+
 
 
 def rst(run, log):

@@ -5,7 +5,6 @@ import argparse
 import datetime
 import math
 import re
-import subprocess
 import sys
 import textwrap
 import tomllib
@@ -17,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from kayfold import drawn  # noqa: E402
+from kayfold.record import simple_table, source_commit  # noqa: E402
 from kayfold.netlist import NetlistError  # noqa: E402
 from law.table import TableError, code_error, read_figures  # noqa: E402
 
@@ -124,15 +124,6 @@ def read_conditions(config, model_runs, trip_runs):
 
 # tables
 
-def simple_table(header, rows):
-    widths = [max(len(line[index]) for line in rows + [header]) for index in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip() for line in rows]
-    lines.append(rule)
-    return "\n".join(lines)
-
-
 CALIBRATION_HEADER = ["Best code", "Fine", "IIP3 (dBm)", "Maxima", "Trip point", "Parked", "Parked - best",
                       "Code error (LSB)", "IIP3 parked (dBm)"]
 
@@ -179,16 +170,7 @@ def code_table(model):
                         rows)
 
 
-def source_commit():
-    """The commit the runs were made on, as git gives it when the table is written."""
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                              check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                                 capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise TableError(f"no git commit to name: {error}") from None
-    return f"commit {head}" + (" with local changes" if changed else "")
+
 
 
 def run_dates(model_runs, trip_runs, conditions):
@@ -224,7 +206,8 @@ def record(conditions, model_runs, trip_runs):
                   "sign-off judges: aux_replica extracted from build/gds, lna_core extracted with its RF "
                   "fingers regrouped into the drawn cells (build/drawn), and the wire loads of "
                   "circuits/wire_loads_drawn.spice."),
-        paragraph(f"The runs were made {run_dates(model_runs, trip_runs, conditions)} on {source_commit()}, "
+        paragraph(f"The runs were made {run_dates(model_runs, trip_runs, conditions)} "
+                  f"on commit {source_commit(TableError)}, "
                   "with the commands that ``make sweep`` runs::"),
         "\n".join(f"   {command}" for command in COMMANDS),
         "",
