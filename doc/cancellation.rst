@@ -845,14 +845,18 @@ part to tune. At ss_cold the output side and the interaction both grow to more
 than twice their tt size and the native IM3 turns compressive.
 
 Unless a run is named, the figures below are two-tone decks of the iip3 bench
-run in a scratch folder on the netlists of a ``signoff sim`` run, with the aux
+run in a scratch folder on the drawn view's netlists from a ``signoff sim``
+run (drawn core, extracted replica, schematic bias and DAC), with the aux
 gate held by an ideal source (a diagnostic, never in the IP) and the coils
 changed as stated, 2026-12-25. The decks are not kept.
 
 **First attempt: the 2f termination and the input match.** Lg goes from 3.75
-to 4.8 nH, which centres the match on the drawn M1 (S11 -15.5 dB at tt,
--14.6 dB at ss_cold, -13.7 dB at ff_hot, NF 2.95 dB at ss_hot). Then Lt was
-stepped down at tt, aux gate at 0 V:
+to 4.8 nH, which centres the match on the drawn M1. With Lt still at 0.8 nH
+the sparam and noise benches gave S11 of -14.6 dB at ss_cold and -13.7 dB at
+ff_hot and an NF of 2.95 dB at ss_hot (``signoff sim signoff/kayfold.toml``,
+2026-12-25), and with Lt at 0.4 nH the sign-off run of bed7108 gives -13.17 dB
+at worst (ss_hot) and 2.90 dB. Then Lt was stepped down at tt, aux gate at
+0 V:
 
 ======== ================ ================ ==========
 Lt (nH)  c lower          c upper          OIP3 (dBm)

@@ -127,8 +127,9 @@ Input match off on the drawn view
   With M1 regrouped into its drawn cells its gate charge fell by about a
   fifth, and S11 rose to -6.51 dB at tt and -5.73 dB at ff_hot
   (``signoff sim signoff/kayfold.toml sparam``, 2026-12-25). Lg went from
-  3.75 to 4.8 nH, which puts S11 at -13.7 dB or lower at every corner for
-  an NF of 2.95 dB at ss_hot, the worst corner.
+  3.75 to 4.8 nH. In the sign-off run of bed7108 (drawn view, Lt 0.4 nH) S11
+  is -13.17 dB or lower at every corner and NF 2.90 dB at ss_hot, the worst
+  corner.
 
 Fault that broke the layout's match
   The planted substrate-tie fault moved M4's tie strip 28 um down, which also
@@ -139,6 +140,17 @@ Fault that broke the layout's match
   counted as an error (sign-off run of 3df75cb, 2026-12-25). The patch now
   adds a Metal1 bridge from M4's source strap to the vss track, so that the
   layout still matches and only LU.b fails.
+
+Slow corners compressive on the drawn view
+  With Lt at 0.4 nH the native IM3 at ss_cold is still compressive (c
+  -0.132+0.189j and -0.229-0.004j, scratch two-tone decks on the drawn view,
+  2026-12-25), so the aux only adds IM3 there, and the calibration parks on
+  code 18 for a depth of -5.84 dB (sign-off run of bed7108). The cause is M2's
+  headroom at 1.08 V with M4's diode voltage at its highest, together with
+  M1's bias: the same devices at 1.2 V are nearly free of it, and 6% less M1
+  current takes it away but leaves a lower-sideband quadrature of +0.23j that
+  no aux bias reaches. Not fixed after three attempts (IM3 cancellation,
+  Attempts on the drawn view); pending as aux_depth_parked.
 
 Model fit slow on the extracted core
   One whole run at tt with its model fit took more than 35 minutes on the
