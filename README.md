@@ -19,7 +19,7 @@ Kayfold is a 5.2 GHz folded-cascode low-noise amplifier for the 5 GHz receiver o
 
 ## Results
 
-Every figure below was made by the sign-off run `signoff run signoff/kayfold.toml` inside `.ci/run` in a clean clone on 2026-12-25, on commit bed7108, at the five locked corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 125 C, slow passives), ff_cold and ff_hot (1.32 V, -40 and 125 C, fast passives). In that run lna_core is its drawn view (signoff's extraction, capacitance only, with the RF fingers regrouped into the drawn cells; Layout) and aux_replica its extraction, and the other blocks are schematics; M1, M2 and the aux use the kit's RF device model (rfmode = 1). The worst corner is named. The same figures came from the run on 3df75cb, whose only failure was the substrate-tie fault's build (design failures, Fault that broke the layout's match).
+Every figure below was made by the sign-off run `signoff run signoff/kayfold.toml` inside `.ci/run` in a clean clone on 2026-12-25, on commit bed7108, at the five locked corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 125 C, slow passives), ff_cold and ff_hot (1.32 V, -40 and 125 C, fast passives). In that run lna_core is its drawn view (signoff's extraction, capacitance only, with the RF fingers regrouped into the drawn cells; Layout) and aux_replica its extraction, and the other blocks are schematics; M1, M2 and the aux use the kit's RF device model (rfmode = 1). The worst corner is named. The run on 42b39ce (2026-12-25), after the shared number parser and record helpers, gave every figure again, and so did the run on 3df75cb, whose only failure was the substrate-tie fault's build (design failures, Fault that broke the layout's match).
 
 | Row | Limit | Worst | At | Best corner | Source | Status |
 |---|---|---|---|---|---|---|
@@ -71,7 +71,7 @@ On the drawn view the cancellation works at tt and at the fast corners and not a
 | One two-tone run of kayfold_analog at 1 ps on the RF model | about 2 min on one thread on the schematic, about 6 min on the extracted core | iip3 bench at tt, 2026-12-24, on each |
 | The iip3 bench at tt: calibration to the parked code, then its three two-tone runs side by side | 6 min 48 s wall | iip3 at tt in the sign-off run of 2026-12-25 on bed7108, from its run folder's first and last file times (7 min 42 s alone on 0671a71, on signoff's finger view) |
 | Model bench at tt: calibration and fit side by side, then the two-tone runs at the parked and the model's best code side by side | 300 s wall (361 s on 95df279 with one two-tone run) | the model bench's run time in the sign-off run of 2026-12-25 on bed7108 |
-| CI, `.ci/run` in a clean clone, the three sign-off runs included | 28 min 1 s wall, 149 min of CPU (146 user, 3 system), on 8 cores; the whole design's checks 18 min 23 s, the planted faults' reruns 9 min 23 s | `time bash .ci/run` with an empty HOME, 2026-12-25, on commit bed7108; SIGNOFF PASS lna_core and aux_replica, SIGNOFF OPEN kayfold, exit 0, 457 pytest tests passed. On 3df75cb, the commit before, it took 28 min 40 s wall and 154 min of CPU and failed on the substrate-tie fault's build (design failures, Fault that broke the layout's match); on 95df279, on signoff's finger view, 37 min 37 s wall and 198 min of CPU |
+| CI, `.ci/run` in a clean clone, the three sign-off runs included | 28 min 1 s wall, 149 min of CPU (146 user, 3 system), on 8 cores; the whole design's checks 18 min 23 s, the planted faults' reruns 9 min 23 s | `time bash .ci/run` with an empty HOME, 2026-12-25, on commit bed7108; SIGNOFF PASS lna_core and aux_replica, SIGNOFF OPEN kayfold, exit 0, 457 pytest tests passed. On 42b39ce, the last code commit, the same day: 29 min 17 s wall, 157 min of CPU (154 user, 3 system), checks 19 min 37 s, faults 9 min 20 s, the same verdicts and every figure the same. On 3df75cb, the commit before, it took 28 min 40 s wall and 154 min of CPU and failed on the substrate-tie fault's build (design failures, Fault that broke the layout's match); on 95df279, on signoff's finger view, 37 min 37 s wall and 198 min of CPU |
 | The SAR's flow bench: the stock OpenROAD flow to its final stage on two cores, then one timing session for each corner | 80 s wall, the flow 1.3 min of it (111 s and 1.8 min on d13b28f) | sar_flow in the sign-off run of 2026-12-25 on 95df279, from its run folder's first and last file times; 68.8 s alone (`signoff sim signoff/kayfold.toml sar_flow --corner tt --samples 0 -j 2`, 2026-12-25) |
 | The SAR's testbench and reset test in Icarus | about 1 s | sar_bench in the same run |
 | `make sweep`: the model's fit with coils at 17 conditions, then the trip points, on 3 cores | 457 s and 373 s wall | the sweep's runs of 2026-12-25 (Model sweep over corners and temperature) |
